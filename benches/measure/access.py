@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# access.py  Read access time and bit-line split
+# ==========================================================================
+"""Figures of the read_access bench, from the waveforms that its deck writes.
+
+t_access_ns is the longest delay from the clock's rising edge to a data-out
+bit crossing half supply, over every bit of the reads that toggle every bit.
+split_mv is the smallest bit-line differential, taken in the direction of the
+data, at the moment sense enable crosses half supply in any read. A read that
+returns a wrong word, a sense enable that rises before the word line, or a
+precharge that returns before data out has settled gives no figure.
+
+Usage: access.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
+supply to $SIGNOFF_VDD.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern  # noqa: E402
+from readback import HIGH, LOW  # noqa: E402
+from waves import MeasureError, crossing, level_at, load, supply  # noqa: E402
+
+PROBES = ["clk", "se", "pre", "wl0", "wl15", "vcell0", "vcell15"]
+VECTORS = PROBES + [f"dout{bit}" for bit in range(pattern.BITS)] + \
+    [f"bl{bit}" for bit in range(pattern.BITS)] + [f"blb{bit}" for bit in range(pattern.BITS)]
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+def figures(time, waves, vdd, accesses):
+    half, period = 0.5 * vdd, pattern.PERIOD_NS * 1e-9
+    delays, splits, previous = [], [], None
+    for index, access in enumerate(accesses):
+        if access.write:
+            continue
+        nominal = pattern.rise_ns(index) * 1e-9
+        edge = crossing(time, waves["clk"], half, True, nominal - 0.25 * period, nominal + 0.25 * period)
+        if edge is None:
+            raise MeasureError(f"no rising clock edge near {nominal:g} s")
+        end = edge + period
+
+        sample = pattern.sample_ns(index) * 1e-9
+        for bit in range(pattern.BITS):
+            level, expected = level_at(time, waves[f"dout{bit}"], sample), (access.word >> bit) & 1
+            if not (level > HIGH * vdd if expected else level < LOW * vdd):
+                raise MeasureError(f"read of row {access.row} at {edge:g} s: dout{bit} is {level:.3f} V, expected {expected}")
+
+        word_line = crossing(time, waves[f"wl{access.row}"], half, True, edge, end)
+        sense = crossing(time, waves["se"], half, True, edge, end)
+        if word_line is None or sense is None:
+            raise MeasureError(f"read of row {access.row} at {edge:g} s: no word line or sense enable")
+        if sense <= word_line:
+            raise MeasureError(f"read of row {access.row} at {edge:g} s: sense enable rose before the word line")
+
+        for bit in range(pattern.BITS):
+            sign = 1 if (access.word >> bit) & 1 else -1
+            splits.append(sign * (level_at(time, waves[f"bl{bit}"], sense) - level_at(time, waves[f"blb{bit}"], sense)))
+
+        precharge = crossing(time, waves["pre"], half, True, edge, end)
+        if precharge is None:
+            raise MeasureError(f"read of row {access.row} at {edge:g} s: the precharge never returned")
+        if previous is not None and previous != access.word:
+            for bit in range(pattern.BITS):
+                if (previous >> bit) & 1 == (access.word >> bit) & 1:
+                    continue
+                out = crossing(time, waves[f"dout{bit}"], half, bool((access.word >> bit) & 1), edge, end)
+                if out is None:
+                    raise MeasureError(f"read of row {access.row} at {edge:g} s: dout{bit} never crossed")
+                if out >= precharge:
+                    raise MeasureError(f"read of row {access.row} at {edge:g} s: precharge returned before dout{bit} settled")
+                delays.append(out - edge)
+        previous = access.word
+    if not delays:
+        raise MeasureError("no read toggled a data-out bit")
+    return {"t_access_ns": max(delays) * 1e9, "split_mv": min(splits) * 1e3}
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: access.py [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = supply("SIGNOFF_VDD")
+        time, waves = load(folder / "access.txt", VECTORS)
+        found = figures(time, waves, vdd, pattern.read_access())
+    except MeasureError as error:
+        print(f"access: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# pattern.py  Access sequences and their bench stimulus
+# ==========================================================================
+"""Access sequences of the macro benches.
+
+One sequence serves both sides of a bench: the stimulus include that its
+deck reads (written by ``python3 benches/measure/pattern.py``) and the
+expected words that the readback measurement compares against.
+"""
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# --------------------------------------------------------------------------
+# Bench timing
+# --------------------------------------------------------------------------
+PERIOD_NS = 20.0
+RISE_NS = 10.0           # first rising clock edge
+CLOCK_EDGE_NS = 0.1
+INPUT_EDGE_NS = 0.15
+INPUT_DELAY_NS = 0.05    # inputs follow the falling clock edge
+SAMPLE_BEFORE_NS = 0.5   # dout is sampled this long before the next rising edge
+CLOCK_OHM = 100
+INPUT_OHM = 500
+TAP_CODE = 4             # applied until the trim search picks the code
+WORDS = 16
+BITS = 16
+
+CHECKER = 0xAAAA
+INVERSE = 0x5555
+STIM_DIR = Path(__file__).resolve().parent.parent / "stim"
+
+
+@dataclass(frozen=True)
+class Access:
+    write: bool
+    row: int
+    word: int = 0        # written word, or the word a read must return
+
+
+def checker_word(row, inverse=False):
+    word = CHECKER if row % 2 == 0 else INVERSE
+    return word ^ 0xFFFF if inverse else word
+
+
+# --------------------------------------------------------------------------
+# Sequences
+# --------------------------------------------------------------------------
+def checkerboard():
+    accesses = []
+    for inverse in (False, True):
+        accesses += [Access(True, row, checker_word(row, inverse)) for row in range(WORDS)]
+        accesses += [Access(False, row, checker_word(row, inverse)) for row in range(WORDS)]
+    return accesses
+
+
+def edge_rows():
+    accesses = []
+    for inverse in (False, True):
+        accesses += [Access(True, row, checker_word(row, inverse)) for row in (0, WORDS - 1)]
+        accesses += [Access(False, row, checker_word(row, inverse)) for row in (0, WORDS - 1)]
+    return accesses
+
+
+def read_access():
+    # Rows 0 and 15 hold opposite words, so every dout bit toggles on each read.
+    # The closing write keeps ce high, so the precharge returns after the last read.
+    return [Access(True, 0, CHECKER), Access(True, WORDS - 1, INVERSE),
+            Access(False, 0, CHECKER), Access(False, WORDS - 1, INVERSE), Access(False, 0, CHECKER),
+            Access(True, WORDS - 1, INVERSE)]
+
+
+def rw_power():
+    accesses = []
+    for step in range(8):
+        row = (5 * step) % WORDS
+        word = checker_word(step)
+        accesses += [Access(True, row, word), Access(False, row, word)]
+    return accesses
+
+
+def idle_leakage():
+    # One write and one read set every latch, then the clock stops for the idle states.
+    return [Access(True, 0, CHECKER), Access(False, 0, CHECKER)]
+
+
+SEQUENCES = {"checkerboard": checkerboard, "edge_rows": edge_rows, "read_access": read_access,
+             "rw_power": rw_power, "idle_leakage": idle_leakage}
+IDLE = {"idle_leakage"}   # clock stops after the accesses and rrdv_en falls at {tstate}
+
+# Rows left alone by edge_rows, preloaded and checked at the end
+KEPT_ROWS = range(1, WORDS - 1)
+
+
+def kept_word(row):
+    return checker_word(row)
+
+
+# --------------------------------------------------------------------------
+# Times
+# --------------------------------------------------------------------------
+def rise_ns(index):
+    return RISE_NS + PERIOD_NS * index
+
+
+def sample_ns(index):
+    return rise_ns(index + 1) - SAMPLE_BEFORE_NS
+
+
+def stop_ns(accesses):
+    return rise_ns(len(accesses)) + 0.5 * PERIOD_NS
+
+
+def reads(accesses):
+    """(sample time in ns, expected word) of every read."""
+    return [(sample_ns(index), access.word) for index, access in enumerate(accesses) if not access.write]
+
+
+# --------------------------------------------------------------------------
+# Stimulus
+# --------------------------------------------------------------------------
+def _pwl(levels):
+    """PWL points for a pin holding levels[k] (0 or 1) through cycle k."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = rise_ns(index) - 0.5 * PERIOD_NS + INPUT_DELAY_NS
+            points += [(start, levels[index - 1]), (start + INPUT_EDGE_NS, levels[index])]
+    if len(points) == 1:
+        return "{vdd}" if levels[0] else "0"
+    text = " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points)
+    return f"pwl({text})"
+
+
+def pins(accesses):
+    """Level of every input pin in each cycle, with one idle cycle after the last access."""
+    cycles = list(accesses) + [None]
+    table = {"ce": [int(access is not None) for access in cycles],
+             "we": [int(bool(access and access.write)) for access in cycles]}
+    for bit in range(4):
+        table[f"addr{bit}"] = [(access.row >> bit) & 1 if access else 0 for access in cycles]
+    for bit in range(BITS):
+        table[f"din{bit}"] = [(access.word >> bit) & 1 if access and access.write else 0 for access in cycles]
+    return table
+
+
+def _clock(accesses, idle):
+    if not idle:
+        return (f"pulse(0 {{vdd}} {RISE_NS:g}n {CLOCK_EDGE_NS:g}n {CLOCK_EDGE_NS:g}n "
+                f"{0.5 * PERIOD_NS - CLOCK_EDGE_NS:g}n {PERIOD_NS:g}n)")
+    points = [(0.0, 0)]
+    for index in range(len(accesses)):
+        rise, fall = rise_ns(index), rise_ns(index) + 0.5 * PERIOD_NS
+        points += [(rise, 0), (rise + CLOCK_EDGE_NS, 1), (fall, 1), (fall + CLOCK_EDGE_NS, 0)]
+    return "pwl(" + " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points) + ")"
+
+
+def include(name):
+    accesses, idle = SEQUENCES[name](), name in IDLE
+    lines = [f"* {name}.inc  generated by benches/measure/pattern.py, do not edit"]
+    if not idle:
+        lines.append(f".param tstop={stop_ns(accesses):g}n")
+    lines += ["",
+              "* clock",
+              f"vclk clk_src 0 {_clock(accesses, idle)}",
+              f"rclk clk_src clk {CLOCK_OHM}",
+              "",
+              "* inputs"]
+    for pin, levels in pins(accesses).items():
+        lines += [f"v{pin} {pin}_src 0 {_pwl(levels)}", f"r{pin} {pin}_src {pin} {INPUT_OHM}"]
+    lines += ["", "* tap code and mode"]
+    for bit in range(3):
+        lines += [f"vtap{bit} tap{bit}_src 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}",
+                  f"rtap{bit} tap{bit}_src tap{bit} {INPUT_OHM}"]
+    rrdv = "pwl(0 {vdd} {tstate} {vdd} {tstate+150p} 0)" if idle else "{vdd}"
+    lines += [f"vrrdv rrdv_src 0 {rrdv}", f"rrrdv rrdv_src rrdv_en {INPUT_OHM}"]
+    lines += order_measures(accesses)
+    return "\n".join(lines) + "\n"
+
+
+def order_measures(accesses):
+    """Delay from the addressed word line to sense enable in each read, both at half supply."""
+    lines = ["", "* sense enable after the word line"]
+    for index, access in enumerate(accesses):
+        if not access.write:
+            start = rise_ns(index)
+            lines.append(f".meas tran order{index} trig v(xdut.wl{access.row}) val={{vdd/2}} td={start:g}n rise=1 "
+                         f"targ v(xdut.se) val={{vdd/2}} td={start:g}n rise=1")
+    return lines
+
+
+def preload(rows, word_of):
+    """.ic lines that store word_of(row) in the given rows of the array."""
+    lines = []
+    for row in rows:
+        for column in range(BITS):
+            bit = (word_of(row) >> column) & 1
+            cell = f"xdut.xarray.xcell_r{row}_c{column}"
+            lines.append(f".ic v({cell}.q)={'{vddl}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vddl}'}")
+    return lines
+
+
+def kept_lines(rows):
+    """Saves and end-of-run measures of the storage nodes of the given rows."""
+    nodes = [f"xdut.xarray.xcell_r{row}_c{column}" for row in rows for column in range(BITS)]
+    saves = [f".save v({cell}.q) v({cell}.qb)" for cell in nodes]
+    measures = [f".meas tran kept_r{row}_c{column}_{node} find v(xdut.xarray.xcell_r{row}_c{column}.{node}) at={{tstop-1n}}"
+                for row in rows for column in range(BITS) for node in ("q", "qb")]
+    return saves + measures
+
+
+def generated():
+    files = {f"{name}.inc": include(name) for name in SEQUENCES}
+    files["edge_rows_kept.inc"] = "\n".join(["* edge_rows_kept.inc  generated by benches/measure/pattern.py, do not edit",
+                                             "", "* preload", *preload(KEPT_ROWS, kept_word),
+                                             "", "* end state", *kept_lines(KEPT_ROWS)]) + "\n"
+    files["idle_leakage_preload.inc"] = "\n".join(["* idle_leakage_preload.inc  generated by benches/measure/pattern.py, do not edit",
+                                                   "", *preload(range(WORDS), checker_word)]) + "\n"
+    return files
+
+
+def main():
+    STIM_DIR.mkdir(exist_ok=True)
+    for name, text in generated().items():
+        (STIM_DIR / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# power.py  Average supply power over whole clock cycles
+# ==========================================================================
+"""Figure of the rw_power bench: the mean of V x I into the macro at both
+supply pins, with sign, over whole cycles of alternating writes and reads.
+The first SKIP_CYCLES cycles are left out so that power-up charge is not
+counted, and every read in the window must return its word.
+
+Usage: power.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
+supply to $SIGNOFF_VDD.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern  # noqa: E402
+from readback import bits_correct, sense_order  # noqa: E402
+from waves import MeasureError, load, mean, pin_power, supply  # noqa: E402
+
+SKIP_CYCLES = 2
+VECTORS = ["vddh", "i_vddh", "vddl", "i_vddl"] + [f"dout{bit}" for bit in range(pattern.BITS)]
+
+
+def figures(time, waves, vdd, accesses):
+    reads = pattern.reads(accesses)
+    if bits_correct(time, waves, reads, vdd) != len(reads) * pattern.BITS:
+        raise MeasureError("a read returned a wrong word")
+    start = (pattern.rise_ns(SKIP_CYCLES) - 0.5 * pattern.PERIOD_NS) * 1e-9
+    stop = (pattern.rise_ns(len(accesses)) - 0.5 * pattern.PERIOD_NS) * 1e-9
+    return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6}
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: power.py [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        sense_order(folder / "run.log", pattern.rw_power())
+        found = figures(*load(folder / "power.txt", VECTORS), supply("SIGNOFF_VDD"), pattern.rw_power())
+    except MeasureError as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,172 @@
+* ==========================================================================
+* ninrow_replica.sp  Replica column, tap load and detectors
+* ==========================================================================
+.include ninrow_vcell_switch.sp
+
+* --------------------------------------------------------------------------
+* Replica cell
+* --------------------------------------------------------------------------
+* The array cell's devices with qb strapped to the cell supply, so q holds 0
+* on bl and a read current flows through the pass gate and pull-down exactly
+* as in the array. The sizes must follow ninrow_bitcell.
+.subckt ninrow_replica_cell bl blb wl vcell vss
+xpd0 q     vcell vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ on, as a cell's '0' side
+xpd1 vcell q     vss   vss   sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off
+xpu0 q     vcell vcell vcell sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off
+xpu1 vcell q     vcell vcell sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ shorted, load only
+xpg0 bl    wl    q     vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ read current
+xpg1 blb   wl    vcell vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ninrow_replica_cell
+
+.subckt ninrow_replica en wle pre t0 t1 t2 rrdv_en vok rdone vddh vddl vss
+
+* --------------------------------------------------------------------------
+* Replica supply
+* --------------------------------------------------------------------------
+* The select path copies a row's (predecoder NAND3, inverter, select AOI),
+* so vcell_rep starts to rise together with the addressed row's vcell.
+xrinvp  rrdv_n   rrdv_en vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as in the row decoder
+xrinvn  rrdv_n   rrdv_en vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselap0 sel_n    en      vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of predecoder
+xselap1 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselap2 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselan0 sel_n    en      sela_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xselan1 sela_s0  vddh    sela_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xselan2 sela_s1  vddh    vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xselip  sel      sel_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ copy of predecoder
+xselin  sel      sel_n   vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xselp0  sel_s0   rrdv_n  vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy of row select
+xselp1  sel_s1   rwl     sel_s0  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xselp2  vsel_rep sel     sel_s1  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xselp3  vsel_rep vddh    sel_s1  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xseln0  vsel_rep sel     sel_s2  vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xseln1  sel_s2   vddh    vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xseln2  vsel_rep rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xseln3  vsel_rep rrdv_n  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xswitch vsel_rep vcell_rep vddh vddl vss ninrow_vcell_switch
+cvcell vcell_rep vss 4.8f  $ estimated wire load, 16 cells
+
+* supply detector
+* The NAND trips high on vcell_rep (weak long stack, strong pull-up). The
+* decoder and word-line stages after it cover the rest of the rise.
+xokap0 ok_n  vcell_rep vddh  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ strong, raises the trip
+xokap1 ok_n  en        vddh  vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokan0 ok_n  vcell_rep ok_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak, raises the trip
+xokan1 ok_s0 en        vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokdp  vok   ok_n      vddh  vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ one NAND3 input, fast
+xokdn  vok   ok_n      vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* --------------------------------------------------------------------------
+* Replica word line
+* --------------------------------------------------------------------------
+xrwnp0 rwl_n  wle   vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of word-line NAND3
+xrwnp1 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrwnp2 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrwnn0 rwl_n  wle   rwn_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwnn1 rwn_s0 vddh  rwn_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwnn2 rwn_s1 vddh  vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwdp  rwl    rwl_n vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ copy of word-line driver
+xrwdn  rwl    rwl_n vss    vss  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+
+* word-line load of a row (4 pass gates in the two active cells, 28 here)
+xrwload0 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ gate of 4 pass gates
+xrwload1 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwload2 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwload3 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwload4 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwload5 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xrwload6 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+crwl rwl vss 4.8f  $ estimated wire load, 16 cells
+
+* --------------------------------------------------------------------------
+* Replica column
+* --------------------------------------------------------------------------
+* active cells
+xcell0 rbl rblb rwl vcell_rep vss ninrow_replica_cell
+xcell1 rbl rblb rwl vcell_rep vss ninrow_replica_cell
+
+* load cells
+* They hold 0 on rbl too, the case that leaks rbl down fastest.
+xcell2  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell3  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell4  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell5  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell6  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell7  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell8  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell9  rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell10 rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell11 rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell12 rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell13 rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell14 rbl rblb vss vcell_rep vss ninrow_replica_cell
+xcell15 rbl rblb vss vcell_rep vss ninrow_replica_cell
+crbl  rbl  vss 3.2f  $ estimated wire load, 16 cells
+crblb rblb vss 3.2f  $ estimated wire load, 16 cells
+
+* precharge to VDDH
+xpreip pre_n pre   vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one precharge pair
+xprein pre_n pre   vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprep0 rbl   pre_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 20 fF in well under 10 ns
+xprep1 rblb  pre_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* --------------------------------------------------------------------------
+* Tap load
+* --------------------------------------------------------------------------
+* Unit: one transmission gate and one MIM capacitor of 1.3 x 1.3 um.
+* Tap k repeats the unit 2^k times, switch junctions included, so every
+* code step adds the same charge to rbl.
+xtinv0p t0n t0 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static tap code
+xtinv0n t0n t0 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv1p t1n t1 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv1n t1n t1 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtinv2p t2n t2 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtinv2n t2n t2 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tap 0, 1 unit
+xtap0n0 rbl t0  load0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the low part of the swing
+xtap0p0 rbl t0n load0 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the high part
+xcap0c0 load0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3  $ tap unit
+
+* tap 1, 2 units
+xtap1n0 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap1p0 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap1n1 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap1p1 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1c0 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap1c1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+
+* tap 2, 4 units
+xtap2n0 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2p0 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2n1 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2p1 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2n2 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2p2 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2n3 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap2p3 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2c0 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap2c1 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap2c2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap2c3 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+
+* --------------------------------------------------------------------------
+* Replica detector
+* --------------------------------------------------------------------------
+* The inverter trips near 0.4 VDDH (wide nfet, weak pfet). The result is
+* gated by rwl past half swing, so rdone stays low in idle while rbl floats.
+xdetp   det     rbl     vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ hvt, sets the trip
+xdetn   det     rbl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sets the trip
+xwokp0  wok_n   rwl     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ strong, trip above half
+xwokn0  wok_n   rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, trip above half
+xwokip  wok     wok_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one NAND input
+xwokin  wok     wok_n   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdonep0 rdone_n det     vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up on in idle
+xdonep1 rdone_n wok     vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdonen0 rdone_n det     done_s0 vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xdonen1 done_s0 wok     vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xdoneip rdone   rdone_n vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the control latch
+xdonein rdone   rdone_n vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+
+.ends ninrow_replica

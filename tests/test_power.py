@@ -1,0 +1,50 @@
+# ==========================================================================
+# test_power.py  Tests of the average power measurement
+# ==========================================================================
+import numpy
+import pattern
+import pytest
+from conftest import write_orders, write_wrdata
+from power import SKIP_CYCLES, VECTORS, figures, main
+from waves import MeasureError
+
+VDD, VDDL = 1.8, 0.7
+
+
+def run(amps, spike=0.0, wrong=False):
+    accesses = pattern.rw_power()
+    time = numpy.arange(0, pattern.stop_ns(accesses), 0.05) * 1e-9
+    waves = {name: numpy.zeros_like(time) for name in VECTORS}
+    waves["vddh"][:], waves["vddl"][:] = VDD, VDDL
+    waves["i_vddh"][:] = -amps
+    waves["i_vddl"][:] = 2e-6
+    first = time < (pattern.rise_ns(SKIP_CYCLES) - 10) * 1e-9
+    waves["i_vddh"][first] -= spike
+    for index, access in enumerate(accesses):
+        if not access.write:
+            after = time >= (pattern.rise_ns(index) + 3) * 1e-9
+            for bit in range(16):
+                level = VDD * ((access.word >> bit) & 1)
+                waves[f"dout{bit}"][after] = VDD - level if wrong and bit == 0 else level
+    return time, waves
+
+
+def test_known_power_without_the_start():
+    found = figures(*run(50e-6, spike=1e-3), VDD, pattern.rw_power())
+    assert found["power_uw"] == pytest.approx(50 * 1.8 - 2 * 0.7, rel=1e-6)
+
+
+def test_wrong_read_fails():
+    with pytest.raises(MeasureError):
+        figures(*run(50e-6, wrong=True), VDD, pattern.rw_power())
+
+
+def test_files(corner, capsys):
+    assert main(["power.py"]) == 1
+    write_orders(corner, pattern.rw_power())
+    (corner / "power.txt").write_text("0 1\n")
+    assert main(["power.py"]) == 1
+    time, waves = run(100e-6)
+    write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS])
+    assert main(["power.py"]) == 0
+    assert capsys.readouterr().out == "power_uw = 178.6\n"
