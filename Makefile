@@ -28,6 +28,32 @@ macro: build
 	signoff sim signoff/ninrow.toml checkerboard edge_rows read_access --corner $(CORNER) --out build/macro -j $(JOBS)
 
 # --------------------------------------------------------------------------
+# Block benches, each at the corners that its figures need
+# --------------------------------------------------------------------------
+TT    := tt_025C_1v80
+SS    := ss_n40C_1v62
+FF    := ff_125C_1v98
+FS    := fs_n40C_1v62
+SF    := sf_125C_1v98
+ALL   := $(TT) $(SS) $(FF) $(FS) $(SF)
+COLD  := $(TT) $(SS) $(FS)
+BLOCK_RUNS := bitcell_k:$(FF):vdd=1.8 \
+              $(foreach c,$(TT) $(SS) $(FS),vcell_switch:$(c)) vcell_switch:$(FF):vdd=1.8 \
+              $(foreach c,$(ALL),precharge_level:$(c) sa_decision:$(c) replica_trip:$(c)) \
+              $(foreach c,$(COLD),write_imbalance:$(c) replica_taps:$(c) control_timing:$(c))
+
+blocks:
+	@mkdir -p build/blocks
+	@for run in $(BLOCK_RUNS); do \
+	    IFS=: read -r bench corner at <<< "$$run"; \
+	    out=build/blocks/$$bench.$$corner$${at:+.$$at}; \
+	    echo "== $$bench $$corner $$at"; \
+	    signoff sim signoff/ninrow.toml $$bench --corner $$corner $${at:+--at $$at} --out $$out -j 1 \
+	        > $$out.txt 2>&1 || echo "   run failed, see $$out.txt"; \
+	    grep -E "^$$bench " $$out.txt | head -1; \
+	done
+
+# --------------------------------------------------------------------------
 # Tests
 # --------------------------------------------------------------------------
 test: build unit signoff pending

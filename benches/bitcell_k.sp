@@ -2,11 +2,8 @@ Ninrow bitcell leakage ratio between VDDH and VDDL
 * ==========================================================================
 * bitcell_k.sp  Cell leakage at 1.8 V against 0.7 V
 * ==========================================================================
-* Hand-run block bench. The ratio is defined at ff, 125 C and VDDH of 1.8 V,
-* so the corner is set here rather than by the caller.
 .param vdd=1.8 vddl=0.7
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.temp 125
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ninrow_array.sp
 
 * --------------------------------------------------------------------------

@@ -13,7 +13,7 @@ Ninrow edge rows 0 and 15 with the others kept
 + v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xdut.se) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-.tran 0.5n {tstop} 0 50p
+.tran 0.5n {tstop} 0 250p
 
 * data out on the 0.5 ns grid only, to keep the file small
 .control

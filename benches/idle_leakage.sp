@@ -6,7 +6,8 @@ Ninrow idle leakage power with rows at VDDL and at VDDH
 .param vdd=1.8 vddl=0.7
 .include ../spice/ninrow.sp
 .include macro.inc
-.param tstate=6u
+* Floating bit lines take tens of microseconds to settle at ff and 125 C.
+.param tstate=30u
 .include stim/idle_leakage.inc
 .include stim/idle_leakage_preload.inc
 

@@ -2,12 +2,8 @@ Ninrow row cell-supply switch timing and leakage
 * ==========================================================================
 * vcell_switch.sp  One row's vcell rise, return and switch leakage
 * ==========================================================================
-* Hand-run block bench. The .lib, .temp and vdd lines below carry the corner
-* and are replaced for the other corners (ss, fs and tt for timing, ff at
-* 125 C and 1.8 V for leakage).
-.param vdd=1.62 vddl=0.7
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
+.param vdd=1.8 vddl=0.7
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ninrow_vcell_switch.sp
 .include ../spice/ninrow_bitcell.sp
 

@@ -96,7 +96,7 @@ xc15 bl blb wl_b  vcell_b   vss ninrow_bitcell
 .option method=gear
 
 .control
-tran 5p 80n 0 20p
+tran 5p 80n 0 25p
 
 * Every figure starts at 1e99 and is printed only once a measurement has
 * replaced it, because a failed meas keeps its old value.

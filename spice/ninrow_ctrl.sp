@@ -380,11 +380,11 @@ xwein  rd     we_l  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 xseap0 se_n   fired vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ pull-up on in idle
 xseap1 se_n   en    vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xseap2 se_n   rd    vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xsean0 se_n   fired sea_s0 vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xsean1 sea_s0 en    sea_s1 vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xsean2 sea_s1 rd    vss    vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xsebp  se     se_n  vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=10.0 l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58  $ 16 sense amplifiers, about 90 fF
-xsebn  se     se_n  vss    vss  sky130_fd_pr__nfet_01v8     w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+xsean0 se_n   fired sea_s0 vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xsean1 sea_s0 en    sea_s1 vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xsean2 sea_s1 rd    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58
+xsebp  se     se_n  vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 16 sense amplifiers, about 60 fF
+xsebn  se     se_n  vss    vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * --------------------------------------------------------------------------
 * Word-line close
@@ -408,11 +408,11 @@ xcwbn1 cwb_s0    open_late vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15
 xwlap0 wle_n  en      vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ pull-up on in idle
 xwlap1 wle_n  vok     vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xwlap2 wle_n  close_n vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xwlan0 wle_n  en      wla_s0 vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwlan1 wla_s0 vok     wla_s1 vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwlan2 wla_s1 close_n vss    vss  sky130_fd_pr__nfet_01v8     w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xwlbp  wle    wle_n   vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=8.0  l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 17 NAND3 inputs, 50 fF
-xwlbn  wle    wle_n   vss    vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xwlan0 wle_n  en      wla_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwlan1 wla_s0 vok     wla_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwlan2 wla_s1 close_n vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwlbp  wle    wle_n   vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ 17 NAND3 inputs, 50 fF
+xwlbn  wle    wle_n   vss    vss  sky130_fd_pr__nfet_01v8     w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08  ps=3.08
 
 * --------------------------------------------------------------------------
 * Supply mode

@@ -23,18 +23,19 @@ xpg1 blb   wl    vcell vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218
 * --------------------------------------------------------------------------
 * Replica supply
 * --------------------------------------------------------------------------
-* The select path copies a row's (predecoder NAND3, inverter, select AOI),
-* so vcell_rep starts to rise together with the addressed row's vcell.
+* The select path copies a row's (predecoder NAND3, inverter, select AOI).
+* The predecoder copy is half size, so vcell_rep starts a little after the
+* addressed row's vcell and the word line can only open later, never early.
 xrinvp  rrdv_n   rrdv_en vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as in the row decoder
 xrinvn  rrdv_n   rrdv_en vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xselap0 sel_n    en      vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of predecoder
-xselap1 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xselap2 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xselan0 sel_n    en      sela_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xselan1 sela_s0  vddh    sela_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xselan2 sela_s1  vddh    vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xselip  sel      sel_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ copy of predecoder
-xselin  sel      sel_n   vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xselap0 sel_n    en      vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half a predecoder, later is safe
+xselap1 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselap2 sel_n    vddh    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselan0 sel_n    en      sela_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselan1 sela_s0  vddh    sela_s1 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselan2 sela_s1  vddh    vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselip  sel      sel_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ half a predecoder
+xselin  sel      sel_n   vss     vss  sky130_fd_pr__nfet_01v8     w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xselp0  sel_s0   rrdv_n  vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy of row select
 xselp1  sel_s1   rwl     sel_s0  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xselp2  vsel_rep sel     sel_s1  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -9,7 +9,7 @@
 * the offset sigma of the pair at 6.9 mV.
 xin0  x0    bl    tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  as=0.899  pd=6.78 ps=6.78 $ offset and overdrive
 xin1  x1    blb   tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  as=0.899  pd=6.78 ps=6.78 $ offset and overdrive
-xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=2.00 l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ tail near 0 V in 50 ps
+xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ half of se load, 0.6 ns budget
 
 * regenerative latch
 xln0  out_n out_p x0   vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ regeneration at cold

@@ -1,0 +1,160 @@
+================================================================================
+Ninrow 16x16 RRDV SRAM macro datasheet
+================================================================================
+
+This is the datasheet of the first cut. Every figure in it comes from the
+schematic with estimated wire loads, from the bench named beside it, run with
+``signoff sim`` at the corner given. No figure comes from an extracted layout
+or from the model, because neither exists yet.
+
+1. Description
+==============
+
+Ninrow is a 16-word by 16-bit synchronous single-port SRAM on SKY130. Each row
+has its own cell supply ``vcell[r]``, switched by a pfet_01v8 header to VDDH
+and an nfet_01v8 footer to the retention rail VDDL. An idle row sits at VDDL
+(0.70 V). The addressed row is raised to VDDH before its word line opens and
+returns to VDDL after the access. The cell is a 6T cell with nfet_01v8_lvt
+pull-downs and pass gates and pfet_01v8 pull-ups, whose n-well is the row's
+own ``vcell``. The bit lines are precharged by NMOS loads to VDDH minus a
+threshold, and written by NMOS pull-ups and pull-downs, so the pass gates of
+a cell at VDDL never see more than VDDH across their oxide.
+
+2. Pins
+=======
+
+Every digital pin is at VDDH levels and is sampled on the rising edge of
+``clk``. The pins are listed below.
+
+=============  =====  ========================================================
+Pin            Dir    Function
+=============  =====  ========================================================
+clk            in     rising edge starts an access
+ce             in     chip enable; low is idle, with the bit-line precharge off
+we             in     1 writes ``din``, 0 reads into ``dout``
+addr[3:0]      in     row address
+din[15:0]      in     write data
+dout[15:0]     out    read data, held until the next read
+tap[2:0]       in     replica tap code; 0 fires sense enable earliest
+rrdv_en        in     1 keeps idle rows at VDDL; 0 holds every row at VDDH
+vddh           power  1.62 to 1.98 V
+vddl           power  0.70 V retention rail
+vss            ground
+=============  =====  ========================================================
+
+``ce`` must be high for at least 3 ns before the first rising edge after
+idle, so that the bit lines are restored. ``rrdv_en`` may change only while
+``ce`` is low. VDDL must sink the charge that each access returns from a row
+supply. With ``rrdv_en`` low no part of the macro draws on VDDL.
+
+3. Operation
+============
+
+The high phase of ``clk`` is the access and the low phase restores the bit
+lines. On the rising edge the latched address selects a row, whose header
+raises ``vcell``. A replica row supply rises with it, and once it is above
+about 90% of VDDH the word-line enable opens the addressed word line and the
+replica word line together. The replica bit line, pulled down by two replica
+cells and loaded by the tap code, trips its detector near 0.4 VDDH. For a
+read this fires sense enable and closes the word line; for a write the word
+line closes after a further self-timed delay. The falling edge of ``clk``
+ends every access, returns the row to VDDL and turns the precharge back on.
+
+4. Electrical characteristics
+=============================
+
+4.1 Macro
+---------
+
+The macro figures at the five locked corners are in the results table of the
+README, from the ``checkerboard``, ``edge_rows``, ``read_access``,
+``idle_leakage``, ``hold_snm``, ``read_snm`` and ``rw_power`` benches.
+
+4.2 Bit-line precharge and sense amplifier
+------------------------------------------
+
+The table below gives the bit-line precharge level after the 10 ns precharge
+phase from 0 V, and the sense-amplifier input overdrive at that level and
+after a 100 mV split (``precharge_level`` bench), with the sense-amplifier
+decision time from ``se`` to ``q`` and the output buffer delay into 15 fF
+(``sa_decision`` bench). The decision times are those of the first cut, with
+a 2.0 um tail.
+
+=============  ==========  ==========  ===========  ===============  ==========
+Corner         Level (V)   Overdrive   After split  Decision (ps)    Buffer
+                           (mV)        (mV)         rise / fall      (ps)
+=============  ==========  ==========  ===========  ===============  ==========
+tt_025C_1v80   1.212       672         572          189 / 212        132 / 127
+ss_n40C_1v62   0.918       296         196          356 / 383        215 / 198
+fs_n40C_1v62   0.907       272         172          320 / 348        166 / 146
+ff_125C_1v98   1.548       1120        1020         150 / 172        110 / 108
+sf_125C_1v98   1.543       1128        1028         167 / 188        114 / 117
+=============  ==========  ==========  ===========  ===============  ==========
+
+4.3 Row supply switch
+---------------------
+
+The row supply switch raises a row of 16 cells and 4.8 fF of wiring to 90%
+of VDDH, and returns it to within 20 mV of VDDL, in the times below
+(``vcell_switch`` bench, times from ``vsel_n`` at half swing).
+
+=======================  ==========  ============
+Corner                   Rise (ns)   Return (ns)
+=======================  ==========  ============
+ss, -40 C, 1.62 V        0.336       2.11
+fs, -40 C, 1.62 V        0.266       2.40
+tt, 25 C, 1.80 V         0.238       0.33
+ff, 125 C, 1.80 V        0.209       0.29
+=======================  ==========  ============
+
+4.4 Access timing
+-----------------
+
+The stages of an access are given below against their budgets
+(``control_timing`` bench with a one-row load, ss and fs at -40 C and
+1.62 V).
+
+==============================  ========  =====  =====  =====
+Stage (ps)                      Budget    tt     ss     fs
+==============================  ========  =====  =====  =====
+clk to en                       700       126    183    144
+en to vsel_n                    500       177    273    212
+vsel_n to word line half swing  600       387    556    463
+word line to sense enable       1000      524    836    613
+==============================  ========  =====  =====  =====
+
+The replica precharge stands 916 to 1163 mV above the detector's trip at the
+five locked corners (``replica_trip`` bench).
+
+4.5 Leakage
+-----------
+
+The cell's leakage current at 1.8 V is 2.56 times that at 0.7 V at ff and
+125 C (``bitcell_k`` bench), and 256 cells draw 6.84 uW at VDDH against
+1.04 uW at VDDL. The rest of the macro draws little in idle at ff, 125 C and
+1.8 V: a column 8.2 nW (``write_imbalance`` bench), and control, decoder and
+replica together 92 nW (``control_timing`` bench).
+
+5. Changes from the published scheme
+====================================
+
+The macro follows "Two Orders of Magnitude Leakage Power Reduction of Low
+Voltage SRAM's by Row-by-Row Dynamic VDD Control (RRDV) Scheme" (Kanda et
+al.) in its row supply switching (section II), its NMOS bit-line load and
+NMOS write driver (section III) and its separate supply line for every row.
+It differs in three points.
+
+* There is no negative word line, because the chip has no negative rail.
+  The NMOS precharge to VDDH minus a threshold, which the paper also uses,
+  keeps the oxide stress of the pass gates low without it.
+* There is no n-well bias loop to balance the cell's pfet and nfet leakage
+  (section IV). The replica trim covers timing instead, and the cell's
+  retention margin is shown by a fixed-seed mismatch run.
+* VDDL is a fixed 0.70 V rather than about 0.2 VDDH, because the DIBL of this
+  process is weak and the retention of the cell under mismatch sets the
+  floor. Even so, the ratio of idle power with every row at VDDH to that
+  with idle rows at VDDL is 5.96 at ff, 125 C and 1.8 V.
+
+The cell uses nfet_01v8_lvt pull-downs and pass gates as the low-threshold
+cell that RRDV assumes, and a higher beta ratio than a plain 6T cell, because
+the pass gates may open before the row supply has settled.

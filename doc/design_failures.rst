@@ -1,0 +1,183 @@
+================================================================================
+Ninrow design failure notes
+================================================================================
+
+Each note below records one failure met while the first cut of the macro was
+designed and simulated, with its cause and the fix that was made. Figures are
+from the schematic and name the bench that showed them.
+
+1. Row header leakage
+=====================
+
+The first header of the row supply switch was a pfet_01v8 of 2/0.15. At ff and
+125 C it leaked 71.6 nA a row from VDDH into a row held at VDDL, about as much
+as the row's 16 cells draw at VDDL (93 nA), which alone would have pulled the
+idle leakage-power ratio below 3. The cause is the strong short-channel
+leakage of the 0.15 um pfet_01v8 at the fast corner, about 1000 times that of
+a 0.25 um device. The header is now 4/0.25, which leaks 0.056 nA a row and
+still raises ``vcell`` to 90% of VDDH in 0.34 ns at ss, -40 C, 1.62 V
+(``vcell_switch`` bench).
+
+2. Periphery leakage of standard pfets
+======================================
+
+The write-driver logic, the sense amplifier's output latch and buffer, and
+the control and decoder gates first used pfet_01v8 at L = 0.15 um, which
+leaks about 150 to 200 nA/um at ff and 125 C. One column then drew 1.47 uA
+from VDDH in idle. Every pfet that is off in idle is now pfet_01v8_hvt
+(about 1 nA/um), which brought a column to 4 to 5 nA and control, decoder
+and replica together to 92 nA (``write_imbalance`` and ``control_timing``
+benches). The sense amplifier's own pfets stay standard-threshold, because
+they have no voltage across them in idle.
+
+3. Sense-amplifier input pair starved at cold
+=============================================
+
+A 4.2/0.3 nfet_01v8_lvt pair kept only 148 mV of overdrive after a 100 mV
+split at fs, -40 C, 1.62 V, where the bit lines precharge to 0.91 V. Shorter
+channels raised the threshold further (0.68 V at L = 0.2 to 0.25 um, from the
+halo implant), while L = 0.4 um gave 0.635 V. The pair is now 3.1/0.4
+(1.24 um2, offset sigma 6.9 mV by the kit's coefficient), with 172 mV of
+overdrive after the split at fs cold (``precharge_level`` bench).
+
+4. Slow word-line rise at ss
+============================
+
+At ss, -40 C, 1.62 V the time from ``vsel_n`` to the word line at half swing
+was 830 ps against a budget of 600 ps, because ``vok`` passed through extra
+delay stages and a separate ``wle`` predecoder. The extra stages were removed,
+``wle`` became the last input of the row NAND3, and the drivers were enlarged.
+The stage is now 556 ps (``control_timing`` bench).
+
+5. Replica detector too slow
+============================
+
+The first replica detector had a weak pfet, so its output rose slowly and it
+fired only when the replica bit line was near 0.3 V. It was resized to
+pfet_01v8_hvt 1.26 against nfet_01v8 0.84, which trips at 0.43 VDDH at tt,
+and the replica precharge stands 0.92 to 1.16 V above the trip at every
+locked corner (``replica_trip`` bench).
+
+6. Metastable replica cells
+===========================
+
+The operating point left the replica cells balanced at 0.7 V, and their
+through-current held the replica cell supply at 87% of VDDH. The replica now
+uses its own cell, the array cell's devices with ``qb`` strapped to the cell
+supply, so every replica cell holds 0 on the replica bit line from power-up.
+
+7. Tap steps do not move the bit-line split
+===========================================
+
+This failure is open. The replica delay grows in equal steps of 20 ps a code
+at tt and 36 ps at ss cold, but the main bit line is already fully
+discharged when sense enable fires at every code, so one step adds 0.3 to
+15 mV of split against the 60 mV that the trim needs (``replica_taps``
+bench). The cause is a cell read current of about 147 uA at tt and a bit line
+of about 13 fF, against the 50 uA and 25 fF that the tap law was sized for,
+together with a fixed path from the detector to the sense amplifiers that is
+longer than the whole bit-line swing. The split at sense enable is still far
+above 100 mV, so reads are correct, but the trim cannot trade split for
+access time. The step is listed in ``signoff/pending``.
+
+8. Batch mode ran every macro transient twice
+=============================================
+
+A deck with a ``.tran`` card and a ``.control`` block that calls ``run``
+simulates twice in ngspice's batch mode: once for ``run`` and again after the
+control block ends. The 180 ns edge-rows deck took 12 minutes instead of six.
+Every macro deck now ends its control block with ``quit``. The same runs
+showed that the kit's models spend most of each step in device evaluation,
+so the macro decks also use KLU, which cut a 60 ns run from 167 s to 108 s.
+
+9. Measures limited by ngspice
+==============================
+
+The end-of-run check of the 224 preloaded cells first measured
+``par('v(q)-v(qb)')`` for each cell, and ngspice stops after 99 calls to
+``par()``. A differential ``v(q,qb)`` is not accepted by ``meas find`` either.
+The deck now measures ``q`` and ``qb`` separately and the readback script
+takes the difference.
+
+10. Idle state read before the bit lines settled
+================================================
+
+With 6 us in each state at ff, 125 C and 1.8 V, the pin power had settled
+within 0.1%, but the floating bit lines of the columns that store 1 were
+still falling at about 130 mV/us, so the settle rule of the leakage
+measurement refused the figure. Each state is now held for 30 us.
+
+11. Trapezoidal ringing in idle
+===============================
+
+With 2 ns time steps the 500 ohm input nodes rang under the trapezoidal
+rule, giving negative control voltages and about 200 nA of idle current that
+did not exist. Every macro and column deck integrates with Gear's method.
+
+12. Precharge never returned after the last read
+================================================
+
+The read-access deck dropped ``ce`` after its last read, so the precharge,
+which is gated by ``ce``, stayed off, and the check that data out settles
+before the precharge returns could not be made for that read. The sequence
+now closes with a write, which keeps ``ce`` high through the last read's
+precharge phase.
+
+13. Butterfly lobes split at the wrong place
+============================================
+
+The first margin script separated the two lobes of the butterfly at the
+diagonal. Under mismatch the middle crossing of the two curves moves off the
+diagonal, so part of one lobe was counted in the other. The script now
+splits the lobes by the sign of the gap between the curves, and a test with
+unequal lobes in both orders covers it.
+
+14. Comparisons in control blocks
+=================================
+
+Inside a ``.control`` block, ``>`` in a ``let`` expression is taken as an
+output redirect, which wrote stray files and gave wrong assertion values in
+the control-timing bench. Every comparison there uses ``gt`` and ``lt``.
+
+15. Initial condition on a renamed node
+=======================================
+
+An ``.ic`` on the sense amplifier's inner output node was ignored with only a
+warning, because the node takes the name of the column's port. The operating
+point then left the output latch at 0.74 V. The bench now sets the port's
+name, and the macro benches set every latch by a real write and read before
+any figure is taken.
+
+16. Time step too small
+=======================
+
+The switch bench with a 20 ps maximum step and the replica tap bench at fs
+stopped with "timestep too small". A 25 ps step and Gear integration fixed
+them.
+
+17. Read and write power over the limit
+=======================================
+
+This failure is open. Alternating writes and reads at 50 MHz take 227.8 uW at
+tt in the first cut against the specification's 200 uW (``rw_power`` bench).
+A run with an ammeter in each block's VDDH feed, outside the product, showed
+per write and read pair 4.1 pJ in the 16 columns, 2.7 pJ in control, 1.2 pJ
+in the replica, 0.7 pJ in the row decoder and 0.3 pJ in the row supplies.
+In the columns the outputs alone take 0.8 pJ, because the bench toggles all
+16 outputs into 15 fF on every read, and the bit lines discharge fully before
+sense enable (see note 7). Two attempts were made.
+
+* Attempt 1: the sense-enable driver from 10/3.5 to 6/2, the word-line
+  enable driver from 8/2 to 5/1.25 and the sense-amplifier tail from 2.0 to
+  1.0 um gave 222.8 uW. Access time at ss cold rose from 2.67 to 2.78 ns and
+  the sense-amplifier decision at ss cold from 383 to 441 ps.
+* Attempt 2: the replica's copy of the row select path at half size, and
+  smaller NAND3 inputs before the sense-enable and word-line-enable drivers,
+  gave 218.3 uW. Halving the precharge loads and equaliser as well gave
+  214.1 uW, but it lowered the fs cold precharge level from 0.91 to 0.85 V
+  and the input overdrive after a 100 mV split from 172 to 118 mV, so that
+  part was not kept.
+
+The row stays in ``signoff/pending`` with 218.3 uW. The next attempt must
+shorten the read bit-line swing and cut the sense amplifier's internal
+node charge.

@@ -1,0 +1,145 @@
+================================================================================
+Ninrow design review
+================================================================================
+
+The architecture ("Ninrow architecture") was reviewed against the
+specification before design work, by working concrete cases through it, and
+was then fixed. A second reading of the architecture against the
+specification added three cases (R1 to R3). The table below lists every finding, its
+severity, the fix or the reason for none, and the test or run that covers it.
+"Not run" and "not built" mean exactly that, and each such item stands in
+``signoff/pending``. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - DR1
+     - A tap law of one to eight replica cells keeps less than 100 mV of split
+       after the trim.
+     - high
+     - Binary-weighted taps of equal MIM load units on a fixed two-cell
+       pull-down.
+     - ``replica_taps`` at tt, ss and fs cold: delay steps are equal (20 and
+       36 ps a code at tt and ss), but the main bit line is fully discharged
+       at every code, so a step adds under 15 mV. Open, listed. The split at
+       the applied code 4 is 1161 mV at tt (``read_access``).
+   * - DR2
+     - The sense-amplifier pair is starved at cold and 1.62 V.
+     - high
+     - nfet_01v8_lvt loads, and a 3.1/0.4 lvt input pair.
+     - ``precharge_level`` at all five corners: overdrive 296 mV (ss) and
+       272 mV (fs) at -40 C. ``sa_decision``: 383 ps at ss cold.
+   * - DR3
+     - The equaliser has no overdrive at the precharge level.
+     - medium
+     - nfet_01v8_lvt equaliser.
+     - ``write_imbalance`` at ss and fs cold: 0.003 mV left before the read.
+   * - DR4
+     - The sense-amplifier offset budget was 43% low.
+     - medium
+     - Each input device has W x L of 1.24 um2 (6.9 mV sigma by the kit's
+       coefficient).
+     - The 50-sample offset run is not built yet. Listed.
+   * - DR5
+     - The replica detector sits at its own trip point at cold, and fires in
+       idle at 125 C.
+     - high
+     - pfet_01v8 precharge of the replica to VDDH, detector near 0.4 VDDH,
+       ``rdone`` gated by the replica word line.
+     - ``replica_trip``: 0.92 to 1.16 V of margin at all five corners, and
+       ``rdone`` under 2 mV through 1 us of idle at ff. Every read deck fails
+       unless sense enable rises after the word line. ``idle_leakage`` holds
+       data out through 60 us of idle at ff, 125 C.
+   * - DR6
+     - The precharge returned before the sense amplifier had latched.
+     - medium
+     - The precharge returns only on the falling clock edge, long after the
+       output latch has captured.
+     - ``read_access`` fails unless every toggling data-out bit settles
+       before the precharge returns, at every locked corner.
+   * - DR7
+     - One reset cannot keep the trim.
+     - high
+     - Two resets in the trim search.
+     - The trim logic is not built yet. Listed.
+   * - DR8
+     - The trim logic's outputs race the macro's input latches.
+     - medium
+     - Launch every macro input on the falling clock edge.
+     - The trim logic and its flow are not built yet. Listed.
+   * - DR9
+     - The kit's fs and sf skew opposite to their names.
+     - medium
+     - Locked corners fs at -40 C and 1.62 V, sf at 125 C and 1.98 V.
+     - Every row runs at the five locked corners. The crossing runs are not
+       run yet. Listed.
+   * - DR10
+     - VDDL rising after the power-on reset spoils the trim for good.
+     - medium
+     - The search waits for ``vddl_ok``, and a re-trim can be requested.
+     - The trim logic and the power-up deck are not built yet. Listed.
+   * - DR11
+     - The leakage allowances did not reach a ratio of 3.
+     - medium
+     - Cell k measured first, replica cells on a switched supply, hvt
+       periphery pfets, long header.
+     - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio 5.96.
+       The macro bench does not yet split the array, periphery and switch
+       parts. Listed.
+   * - DR12
+     - The longest deck alone exceeded 30 minutes.
+     - medium
+     - Explicit maximum step, back-to-back accesses, only needed nodes
+       saved, KLU.
+     - CPU time of every deck at typical is in the README's results table.
+   * - DR13
+     - The footer sits at threshold when cold.
+     - low
+     - Footer nfet_01v8 4/0.15.
+     - ``vcell_switch``: ``vcell`` within 20 mV of VDDL 2.11 ns (ss) and
+       2.40 ns (fs) after ``vsel_n`` rises, at -40 C and 1.62 V.
+   * - DR14
+     - The idle-leakage bench could read an unsettled state.
+     - medium
+     - Power is V x I at both pins with sign, each state held 30 us, two
+       windows within 2% and bit lines under 1 mV/us.
+     - ``idle_leakage`` refuses an unsettled state. Tests of the measurement
+       with a resistive load, a sinking VDDL, an unsettled state and a moving
+       bit line.
+   * - DR15
+     - The replica is not drawn, so extraction moves the split.
+     - medium
+     - Replica load to follow the extracted bit line.
+     - The array is not drawn yet. Listed.
+   * - R1
+     - With VDDL absent and ``rrdv_en`` low, a trim search that waits for
+       ``vddl_ok`` never starts, so every host request hangs.
+     - high
+     - The search must start when ``vddl_ok`` is high or ``rrdv_en`` is low,
+       and the model marks idle rows unknown only when ``rrdv_en`` is high.
+       In the macro no row or replica path uses VDDL while ``rrdv_en`` is
+       low.
+     - The trim logic and model are not built yet, and no transistor run
+       without VDDL has been made. Listed with the rule.
+   * - R2
+     - No configuration checks the drawn array for DRC and LVS, so wells of
+       two rows drawn too close would pass every row.
+     - high
+     - A configuration of kind analog for ``ninrow_array`` with DRC, LVS and
+       the planted layout fault, whose extracted netlist the macro benches
+       use.
+     - The array is not drawn yet. Listed.
+   * - R3
+     - A hold margin taken with bit lines at the precharge level reads high,
+       because idle bit lines float down to near 0 V.
+     - medium
+     - The hold bench holds the word line and both bit lines at 0 V and takes
+       the smaller lobe, which covers both stored states.
+     - ``hold_snm``: 239.7 mV minimum over 50 samples at 125 C and 269.1 mV
+       at -40 C, at tt.
