@@ -204,7 +204,7 @@ cdout15 dout15 0 15f
 * --------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 5p 72n 0 20p
+tran 5p 72n 0 25p
 let half = v(level)[0]
 let high = v(high)[0]
 

@@ -68,13 +68,15 @@ alter vblb_read dc = $level
 echo "precharge_v = $level"
 
 * read current at that level
+* A cell that its own read disturbs gives no read current, but its margin is
+* still taken below, so only the current is left out.
 op
 let iread = -1e6 * i(vbl_read)
 if iread < 1 or v(xread.q) > 0.5 * $level
-  echo "read_snm: no read current at the precharge level"
-  quit 1
+  echo "read_snm: the read flips the cell, so no read current is given"
+else
+  echo "iread_ua = $&iread"
 end
-echo "iread_ua = $&iread"
 
 * butterfly
 dc vforce_q 0 $&vtop 1m

@@ -188,5 +188,6 @@ if twl gt 30n
     echo "main_100mv_ps = $&tps"
   end
 end
+quit
 .endc
 .end

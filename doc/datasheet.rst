@@ -77,19 +77,22 @@ The table below gives the bit-line precharge level after the 10 ns precharge
 phase from 0 V, and the sense-amplifier input overdrive at that level and
 after a 100 mV split (``precharge_level`` bench), with the sense-amplifier
 decision time from ``se`` to ``q`` and the output buffer delay into 15 fF
-(``sa_decision`` bench). The decision times are those of the first cut, with
-a 2.0 um tail.
+(``sa_decision`` bench), both edges.
 
 =============  ==========  ==========  ===========  ===============  ==========
 Corner         Level (V)   Overdrive   After split  Decision (ps)    Buffer
                            (mV)        (mV)         rise / fall      (ps)
 =============  ==========  ==========  ===========  ===============  ==========
-tt_025C_1v80   1.212       672         572          189 / 212        132 / 127
-ss_n40C_1v62   0.918       296         196          356 / 383        215 / 198
-fs_n40C_1v62   0.907       272         172          320 / 348        166 / 146
-ff_125C_1v98   1.548       1120        1020         150 / 172        110 / 108
-sf_125C_1v98   1.543       1128        1028         167 / 188        114 / 117
+tt_025C_1v80   1.210       671         571          228 / 247        133 / 128
+ss_n40C_1v62   0.916       295         195          417 / 441        217 / 199
+fs_n40C_1v62   0.906       271         171          377 / 401        168 / 147
+ff_125C_1v98   1.546       1118        1018         180 / 198        110 / 109
+sf_125C_1v98   1.541       1126        1026         198 / 215        114 / 117
 =============  ==========  ==========  ===========  ===============  ==========
+
+A write of one row, a write of the opposite word to another row and a read
+of the first leave 0.004 mV (ss) and 0.005 mV (fs) between the bit lines when
+the precharge turns off at -40 C and 1.62 V (``write_imbalance`` bench).
 
 4.3 Row supply switch
 ---------------------
@@ -110,21 +113,26 @@ ff, 125 C, 1.80 V        0.209       0.29
 4.4 Access timing
 -----------------
 
-The stages of an access are given below against their budgets
+The stages of a read are given below against their budgets
 (``control_timing`` bench with a one-row load, ss and fs at -40 C and
-1.62 V).
+1.62 V). The stage from ``vsel_n`` to the word line is 91 ps over its budget
+at ss, because the replica's copy of the row select path is half size and the
+word line waits for the replica supply. The whole read stays at 2.85 ns at ss
+against the specification's 6 ns.
 
 ==============================  ========  =====  =====  =====
 Stage (ps)                      Budget    tt     ss     fs
 ==============================  ========  =====  =====  =====
-clk to en                       700       126    183    144
-en to vsel_n                    500       177    273    212
-vsel_n to word line half swing  600       387    556    463
-word line to sense enable       1000      524    836    613
+clk to en                       700       119    172    137
+en to vsel_n                    500       175    265    207
+vsel_n to word line half swing  600       458    691    548
+word line to sense enable       1000      544    889    643
 ==============================  ========  =====  =====  =====
 
-The replica precharge stands 916 to 1163 mV above the detector's trip at the
-five locked corners (``replica_trip`` bench).
+The row supply is at 1625 mV (ss) and 1624 mV (fs) when the word line
+crosses half swing, above 90% of VDDH, and every word line falls before its
+row supply returns. The replica precharge stands 916 to 1162 mV above the
+detector's trip at the five locked corners (``replica_trip`` bench).
 
 4.5 Leakage
 -----------
@@ -153,7 +161,7 @@ It differs in three points.
 * VDDL is a fixed 0.70 V rather than about 0.2 VDDH, because the DIBL of this
   process is weak and the retention of the cell under mismatch sets the
   floor. Even so, the ratio of idle power with every row at VDDH to that
-  with idle rows at VDDL is 5.96 at ff, 125 C and 1.8 V.
+  with idle rows at VDDL is 5.98 at ff, 125 C and 1.8 V.
 
 The cell uses nfet_01v8_lvt pull-downs and pass gates as the low-threshold
 cell that RRDV assumes, and a higher beta ratio than a plain 6T cell, because

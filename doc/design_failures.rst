@@ -47,7 +47,9 @@ At ss, -40 C, 1.62 V the time from ``vsel_n`` to the word line at half swing
 was 830 ps against a budget of 600 ps, because ``vok`` passed through extra
 delay stages and a separate ``wle`` predecoder. The extra stages were removed,
 ``wle`` became the last input of the row NAND3, and the drivers were enlarged.
-The stage is now 556 ps (``control_timing`` bench).
+The stage came to 556 ps (``control_timing`` bench). The half-size replica
+select path of the second power attempt (note 17) later moved it to 691 ps,
+which the whole read absorbs (2.85 ns at ss against 6 ns).
 
 5. Replica detector too slow
 ============================
@@ -72,7 +74,7 @@ supply, so every replica cell holds 0 on the replica bit line from power-up.
 This failure is open. The replica delay grows in equal steps of 20 ps a code
 at tt and 36 ps at ss cold, but the main bit line is already fully
 discharged when sense enable fires at every code, so one step adds 0.3 to
-15 mV of split against the 60 mV that the trim needs (``replica_taps``
+17 mV of split against the 60 mV that the trim needs (``replica_taps``
 bench). The cause is a cell read current of about 147 uA at tt and a bit line
 of about 13 fF, against the 50 uA and 25 fF that the tap law was sized for,
 together with a fixed path from the detector to the sense amplifiers that is
@@ -173,7 +175,9 @@ sense enable (see note 7). Two attempts were made.
   the sense-amplifier decision at ss cold from 383 to 441 ps.
 * Attempt 2: the replica's copy of the row select path at half size, and
   smaller NAND3 inputs before the sense-enable and word-line-enable drivers,
-  gave 218.3 uW. Halving the precharge loads and equaliser as well gave
+  gave 218.3 uW. The stage from ``vsel_n`` to the word line at ss cold rose
+  from 556 to 691 ps against its 600 ps budget, and the read from 2.78 to
+  2.85 ns. Halving the precharge loads and equaliser as well gave
   214.1 uW, but it lowered the fs cold precharge level from 0.91 to 0.85 V
   and the input overdrive after a 100 mV split from 172 to 118 mV, so that
   part was not kept.

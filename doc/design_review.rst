@@ -27,19 +27,21 @@ severity, the fix or the reason for none, and the test or run that covers it.
        pull-down.
      - ``replica_taps`` at tt, ss and fs cold: delay steps are equal (20 and
        36 ps a code at tt and ss), but the main bit line is fully discharged
-       at every code, so a step adds under 15 mV. Open, listed. The split at
-       the applied code 4 is 1161 mV at tt (``read_access``).
+       at every code, so a step adds under 17 mV. Open, listed. The split at
+       the applied code 4 is 884.5 mV or more at every corner (``read_access``).
    * - DR2
      - The sense-amplifier pair is starved at cold and 1.62 V.
      - high
      - nfet_01v8_lvt loads, and a 3.1/0.4 lvt input pair.
      - ``precharge_level`` at all five corners: overdrive 296 mV (ss) and
-       272 mV (fs) at -40 C. ``sa_decision``: 383 ps at ss cold.
+       271 mV (fs) at -40 C. ``sa_decision``: 441 ps at ss cold, against 0.6 ns
+       for the sense amplifier and latch.
    * - DR3
      - The equaliser has no overdrive at the precharge level.
      - medium
      - nfet_01v8_lvt equaliser.
-     - ``write_imbalance`` at ss and fs cold: 0.003 mV left before the read.
+     - ``write_imbalance`` at ss and fs cold: 0.004 and 0.005 mV left before
+       the read.
    * - DR4
      - The sense-amplifier offset budget was 43% low.
      - medium
@@ -89,7 +91,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - medium
      - Cell k measured first, replica cells on a switched supply, hvt
        periphery pfets, long header.
-     - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio 5.96.
+     - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio 5.98.
        The macro bench does not yet split the array, periphery and switch
        parts. Listed.
    * - DR12

@@ -15,14 +15,13 @@ Usage: access.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
 supply to $SIGNOFF_VDD.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pattern  # noqa: E402
 from readback import HIGH, LOW  # noqa: E402
-from waves import MeasureError, crossing, level_at, load, supply  # noqa: E402
+from waves import MeasureError, crossing, level_at, load, report, run_folder, supply  # noqa: E402
 
 PROBES = ["clk", "se", "pre", "wl0", "wl15", "vcell0", "vcell15"]
 VECTORS = PROBES + [f"dout{bit}" for bit in range(pattern.BITS)] + \
@@ -84,18 +83,8 @@ def main(argv):
     if len(argv) > 2:
         print("usage: access.py [RUN_FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = supply("SIGNOFF_VDD")
-        time, waves = load(folder / "access.txt", VECTORS)
-        found = figures(time, waves, vdd, pattern.read_access())
-    except MeasureError as error:
-        print(f"access: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
+    return report("access", lambda folder: figures(*load(folder / "access.txt", VECTORS), supply("SIGNOFF_VDD"),
+                                                   pattern.read_access()), run_folder(argv))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

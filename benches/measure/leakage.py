@@ -16,7 +16,6 @@ Usage: leakage.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR, the
 supplies to $SIGNOFF_VDD and $SIGNOFF_VDDL.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -25,7 +24,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pattern  # noqa: E402
 from readback import bits_correct, sense_order  # noqa: E402
-from waves import MeasureError, load, mean, pin_power, supply  # noqa: E402
+from waves import MeasureError, load, mean, pin_power, report, run_folder, supply  # noqa: E402
 
 WINDOW_S = 1e-6
 SETTLE_SHARE = 0.02
@@ -70,21 +69,16 @@ def figures(time, waves, vdd, vddl):
     return {"power_ratio": high_rows / low_rows, "power_vddh_uw": high_rows * 1e6, "power_vddl_uw": low_rows * 1e6}
 
 
+def measure(folder):
+    sense_order(folder / "run.log", pattern.idle_leakage())
+    return figures(*load(folder / "leakage.txt", VECTORS), supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDL"))
+
+
 def main(argv):
     if len(argv) > 2:
         print("usage: leakage.py [RUN_FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        sense_order(folder / "run.log", pattern.idle_leakage())
-        found = figures(*load(folder / "leakage.txt", VECTORS), supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDL"))
-    except MeasureError as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
+    return report("leakage", measure, run_folder(argv))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -11,14 +11,13 @@ Usage: power.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
 supply to $SIGNOFF_VDD.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pattern  # noqa: E402
 from readback import bits_correct, sense_order  # noqa: E402
-from waves import MeasureError, load, mean, pin_power, supply  # noqa: E402
+from waves import MeasureError, load, mean, pin_power, report, run_folder, supply  # noqa: E402
 
 SKIP_CYCLES = 2
 VECTORS = ["vddh", "i_vddh", "vddl", "i_vddl"] + [f"dout{bit}" for bit in range(pattern.BITS)]
@@ -33,21 +32,16 @@ def figures(time, waves, vdd, accesses):
     return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6}
 
 
+def measure(folder):
+    sense_order(folder / "run.log", pattern.rw_power())
+    return figures(*load(folder / "power.txt", VECTORS), supply("SIGNOFF_VDD"), pattern.rw_power())
+
+
 def main(argv):
     if len(argv) > 2:
         print("usage: power.py [RUN_FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        sense_order(folder / "run.log", pattern.rw_power())
-        found = figures(*load(folder / "power.txt", VECTORS), supply("SIGNOFF_VDD"), pattern.rw_power())
-    except MeasureError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
+    return report("power", measure, run_folder(argv))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

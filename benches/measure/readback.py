@@ -9,14 +9,13 @@ Usage: readback.py BENCH [RUN_FOLDER]. The folder defaults to $SIGNOFF_DIR,
 the supply to $SIGNOFF_VDD and the retention rail to $SIGNOFF_VDDL.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pattern  # noqa: E402
-from waves import MeasureError, level_at, load, supply  # noqa: E402
+from waves import MeasureError, level_at, load, report, run_folder, supply  # noqa: E402
 
 HIGH = 0.8               # share of VDDH above which a data-out bit reads 1
 LOW = 0.2                # share of VDDH below which it reads 0
@@ -83,28 +82,22 @@ def bits_kept(found, rows, word_of, vddl):
     return kept
 
 
+def measure(bench, folder):
+    vdd = supply("SIGNOFF_VDD")
+    sense_order(folder / "run.log", pattern.SEQUENCES[bench]())
+    time, douts = load(folder / "readback.txt", [f"dout{bit}" for bit in range(pattern.BITS)])
+    figures = {"bits_correct": bits_correct(time, douts, pattern.reads(pattern.SEQUENCES[bench]()), vdd)}
+    if bench == "edge_rows":
+        found = kept_values(folder / "run.log", pattern.KEPT_ROWS)
+        figures["bits_kept"] = bits_kept(found, pattern.KEPT_ROWS, pattern.kept_word, supply("SIGNOFF_VDDL"))
+    return figures
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in pattern.SEQUENCES:
         print(f"usage: readback.py {{{','.join(pattern.SEQUENCES)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
-    bench = argv[1]
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = supply("SIGNOFF_VDD")
-        sense_order(folder / "run.log", pattern.SEQUENCES[bench]())
-        time, douts = load(folder / "readback.txt", [f"dout{bit}" for bit in range(pattern.BITS)])
-        figures = {"bits_correct": bits_correct(time, douts, pattern.reads(pattern.SEQUENCES[bench]()), vdd)}
-        if bench == "edge_rows":
-            vddl = supply("SIGNOFF_VDDL")
-            found = kept_values(folder / "run.log", pattern.KEPT_ROWS)
-            figures["bits_kept"] = bits_kept(found, pattern.KEPT_ROWS, pattern.kept_word, vddl)
-    except MeasureError as error:
-        print(f"readback: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
-
+    return report("readback", lambda folder: measure(argv[1], folder), run_folder(argv, 2))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

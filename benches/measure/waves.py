@@ -5,6 +5,8 @@
 measurement of the macro benches takes from them."""
 
 import os
+import sys
+from pathlib import Path
 
 import numpy
 
@@ -70,3 +72,20 @@ def mean(time, wave, start, stop):
 def pin_power(waves):
     """Power into the macro at both supply pins. ngspice gives a source's current into its positive node."""
     return waves["vddh"] * -waves["i_vddh"] + waves["vddl"] * -waves["i_vddl"]
+
+
+def run_folder(argv, position=1):
+    """The run folder named at argv[position], else $SIGNOFF_DIR, else the working folder."""
+    return Path(argv[position] if len(argv) > position else os.environ.get("SIGNOFF_DIR", "."))
+
+
+def report(tool, measure, folder):
+    """Prints the figures of measure(folder), or no figure and exit status 1 on any MeasureError."""
+    try:
+        found = measure(folder)
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    return 0

@@ -52,30 +52,36 @@ inside the macro.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads, run by
-`signoff sim signoff/ninrow.toml BENCH --corner CORNER` on this machine, with
-the tap code fixed at 4 at the pins (the trim search is not built yet). None
-comes from an extracted layout or from the model, which do not exist yet. The
-limits are the specification's. CPU time is one ngspice thread at typical.
+Every figure below comes from the schematic with estimated wire loads, in one
+whole `signoff run signoff/ninrow.toml` on this machine (eight ngspice runs at
+once, one thread each), with the tap code fixed at 4 at the pins because the
+trim search is not built yet. None comes from an extracted layout or from the
+model, which do not exist yet. The limits are the specification's. The last
+column is the time of one run at typical in that sign-off run.
 
-| Figure (bench) | Value | Limit | Corners run | CPU time at tt |
+| Figure (bench) | Value | Limit | Corners run | Time at tt |
 |---|---|---|---|---|
-| Checkerboard and inverse, bits correct (`checkerboard`) | 512 | 512 | tt | 16.9 min |
-| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | 64 | all five | 2.4 min |
-| Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | 224 | all five | (same run) |
-| Read access time, clock to data out (`read_access`) | 1.60 ns tt, 2.67 ns ss, 2.16 ns fs, 1.37 ns ff, 1.42 ns sf | at most 6 ns | all five | 3.4 min |
-| Bit-line split at sense enable (`read_access`) | 1161 mV tt, 899 mV ss, 886 mV fs, 1406 mV ff, 1393 mV sf | at least 100 mV | all five | (same run) |
-| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.96 (7.77 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | 2.5 min |
-| Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV at 125 C, 269.1 mV at -40 C | at least 50 mV, stretch 80 | tt | 1.8 s a sample |
-| Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV at 125 C, 320.2 mV at -40 C | at least 100 mV | tt | 3.2 s a sample |
-| Power, alternating reads and writes at 50 MHz (`rw_power`) | 227.8 uW | at most 200 uW | tt | 4.3 min |
+| Checkerboard and inverse, bits correct (`checkerboard`) | 512 | at least 512 | tt | 11.8 min |
+| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | 3.5 min |
+| Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | at least 224 | all five | (same run) |
+| Read access time, clock to data out (`read_access`) | 1.69 ns tt, 2.85 ns ss, 2.31 ns fs, 1.49 ns ff, 1.51 ns sf | at most 6 ns | all five | 5.0 min |
+| Bit-line split at sense enable (`read_access`) | 1167 mV tt, 897 mV ss, 885 mV fs, 1436 mV ff, 1429 mV sf | at least 100 mV | all five | (same run) |
+| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.98 (7.77 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | 2.5 min |
+| Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV at 125 C, 269.1 mV at -40 C | at least 50 mV, stretch 80 | tt | 2 s a sample |
+| Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV at 125 C, 320.2 mV at -40 C | at least 100 mV | tt | 3 s a sample |
+| Power, alternating reads and writes at 50 MHz (`rw_power`) | 218.3 uW, missed | at most 200 uW | tt | 4.8 min |
 
-The read-power row is missed, and the items that are not built yet (drawn and
-extracted array, model, trim logic and flow, datasheet, faults of the layout,
-the logic and the model) stand in `signoff/pending` with their reasons.
-Block figures (precharge level, sense-amplifier decision time, switch timing,
-replica trip, control timing) are in `doc/datasheet.rst`, and the design
-review and its tests are in `doc/design_review.rst`.
+The whole sign-off run took 12 minutes of wall time on eight cores, of which
+the checkerboard alone is the longest run. It ends in SIGNOFF OPEN: every
+failure is listed in `signoff/pending`. The read-power row is missed after two
+recorded attempts, and the parts that are not built yet (drawn and extracted
+array, model, trim logic and flow, the rest of the datasheet, and the planted
+faults of the layout, the logic and the model) are listed there too. The
+planted cell-sizing fault (`tests/faults/`) makes the read-noise-margin row
+fail, as it must. Block figures (precharge level, sense-amplifier decision
+time, switch timing, replica trip, control timing) are in the datasheet
+(`doc/datasheet.rst`), and the design review with its tests is in
+`doc/design_review.rst`.
 
 ## 3. Getting started
 
@@ -88,7 +94,7 @@ make macro     # the macro writes and reads the checkerboard at typical, and pri
 ```
 
 `make macro` runs the checkerboard, edge-rows and read-access benches at
-typical (about 25 minutes on one core each, in parallel). `.ci/run` calls
+typical, in parallel (about 12 minutes). `.ci/run` calls
 `make test`, which regenerates the generated files and checks that they match
 the committed ones, runs the measurement tests with pytest, runs
 `signoff run` on every configuration in `signoff/`, and prints
