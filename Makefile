@@ -40,7 +40,8 @@ COLD  := $(TT) $(SS) $(FS)
 BLOCK_RUNS := bitcell_k:$(FF):vdd=1.8 \
               $(foreach c,$(TT) $(SS) $(FS),vcell_switch:$(c)) vcell_switch:$(FF):vdd=1.8 \
               $(foreach c,$(ALL),precharge_level:$(c) sa_decision:$(c) replica_trip:$(c)) \
-              $(foreach c,$(COLD),write_imbalance:$(c) replica_taps:$(c) control_timing:$(c))
+              $(foreach c,$(COLD),write_imbalance:$(c) replica_taps:$(c) control_timing:$(c)) \
+              no_vddl:$(TT) no_vddl:$(SS)
 
 blocks:
 	@mkdir -p build/blocks

@@ -1,5 +1,5 @@
 * ==========================================================================
-* macro.inc  Supplies, macro and output loads of the macro benches
+* macro.inc  Solver, supplies and macro of the macro benches
 * ==========================================================================
 
 * solver
@@ -13,26 +13,4 @@ rvddh vddh_src vddh 1
 vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 10
 
-* macro
-xdut clk ce we addr0 addr1 addr2 addr3
-+ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+ tap0 tap1 tap2 rrdv_en vddh vddl 0 ninrow
-
-* output loads
-cdout0  dout0  0 15f
-cdout1  dout1  0 15f
-cdout2  dout2  0 15f
-cdout3  dout3  0 15f
-cdout4  dout4  0 15f
-cdout5  dout5  0 15f
-cdout6  dout6  0 15f
-cdout7  dout7  0 15f
-cdout8  dout8  0 15f
-cdout9  dout9  0 15f
-cdout10 dout10 0 15f
-cdout11 dout11 0 15f
-cdout12 dout12 0 15f
-cdout13 dout13 0 15f
-cdout14 dout14 0 15f
-cdout15 dout15 0 15f
+.include dut.inc

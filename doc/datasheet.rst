@@ -45,7 +45,9 @@ vss            ground
 ``ce`` must be high for at least 3 ns before the first rising edge after
 idle, so that the bit lines are restored. ``rrdv_en`` may change only while
 ``ce`` is low. VDDL must sink the charge that each access returns from a row
-supply. With ``rrdv_en`` low no part of the macro draws on VDDL.
+supply. With ``rrdv_en`` low no part of the macro draws on VDDL: with the
+VDDL pin left open, rows 0 and 15 are written and read with both words and
+the other rows keep their data (``no_vddl`` bench, tt and ss at -40 C).
 
 3. Operation
 ============

@@ -127,8 +127,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
        and the model marks idle rows unknown only when ``rrdv_en`` is high.
        In the macro no row or replica path uses VDDL while ``rrdv_en`` is
        low.
-     - The trim logic and model are not built yet, and no transistor run
-       without VDDL has been made. Listed with the rule.
+     - ``no_vddl``: with ``rrdv_en`` low and the VDDL pin left open, rows 0
+       and 15 are written and read (64 bits) and the other 224 bits are kept,
+       at tt and at ss, -40 C, 1.62 V. The trim logic and model are not built
+       yet. Listed with the rule.
    * - R2
      - No configuration checks the drawn array for DRC and LVS, so wells of
        two rows drawn too close would pass every row.

@@ -22,3 +22,9 @@ def test_inputs_change_on_falling_edges():
     line = pattern._pwl([0, 1, 1, 0])
     assert line == "pwl(0n 0 20.05n 0 20.2n {vdd} 60.05n {vdd} 60.2n 0)"
     assert pattern.rise_ns(1) - 0.5 * pattern.PERIOD_NS == 20
+
+
+def test_rrdv_modes():
+    assert "vrrdv rrdv_src 0 0\n" in pattern.include("no_vddl")
+    assert "vrrdv rrdv_src 0 {vdd}\n" in pattern.include("edge_rows")
+    assert "{tstate}" in pattern.include("idle_leakage")

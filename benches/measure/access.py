@@ -86,5 +86,6 @@ def main(argv):
     return report("access", lambda folder: figures(*load(folder / "access.txt", VECTORS), supply("SIGNOFF_VDD"),
                                                    pattern.read_access()), run_folder(argv))
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -80,5 +80,6 @@ def main(argv):
         return 2
     return report("leakage", measure, run_folder(argv))
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -87,8 +87,10 @@ def idle_leakage():
 
 
 SEQUENCES = {"checkerboard": checkerboard, "edge_rows": edge_rows, "read_access": read_access,
-             "rw_power": rw_power, "idle_leakage": idle_leakage}
+             "rw_power": rw_power, "idle_leakage": idle_leakage, "no_vddl": edge_rows}
 IDLE = {"idle_leakage"}   # clock stops after the accesses and rrdv_en falls at {tstate}
+HELD = {"no_vddl"}        # rrdv_en low throughout, every row held at VDDH
+KEPT_BENCHES = {"edge_rows", "no_vddl"}
 
 # Rows left alone by edge_rows, preloaded and checked at the end
 KEPT_ROWS = range(1, WORDS - 1)
@@ -174,7 +176,7 @@ def include(name):
     for bit in range(3):
         lines += [f"vtap{bit} tap{bit}_src 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}",
                   f"rtap{bit} tap{bit}_src tap{bit} {INPUT_OHM}"]
-    rrdv = "pwl(0 {vdd} {tstate} {vdd} {tstate+150p} 0)" if idle else "{vdd}"
+    rrdv = "pwl(0 {vdd} {tstate} {vdd} {tstate+150p} 0)" if idle else "0" if name in HELD else "{vdd}"
     lines += [f"vrrdv rrdv_src 0 {rrdv}", f"rrrdv rrdv_src rrdv_en {INPUT_OHM}"]
     lines += order_measures(accesses)
     return "\n".join(lines) + "\n"

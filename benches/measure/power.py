@@ -43,5 +43,6 @@ def main(argv):
         return 2
     return report("power", measure, run_folder(argv))
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -3,7 +3,8 @@
 # readback.py  Read data and kept cells of the macro benches
 # ==========================================================================
 """Counts the data-out bits that match the expected words at each read, and
-for edge_rows the preloaded cells that still hold their word at the end.
+for edge_rows and no_vddl the preloaded cells that still hold their word at
+the end.
 
 Usage: readback.py BENCH [RUN_FOLDER]. The folder defaults to $SIGNOFF_DIR,
 the supply to $SIGNOFF_VDD and the retention rail to $SIGNOFF_VDDL.
@@ -87,7 +88,7 @@ def measure(bench, folder):
     sense_order(folder / "run.log", pattern.SEQUENCES[bench]())
     time, douts = load(folder / "readback.txt", [f"dout{bit}" for bit in range(pattern.BITS)])
     figures = {"bits_correct": bits_correct(time, douts, pattern.reads(pattern.SEQUENCES[bench]()), vdd)}
-    if bench == "edge_rows":
+    if bench in pattern.KEPT_BENCHES:
         found = kept_values(folder / "run.log", pattern.KEPT_ROWS)
         figures["bits_kept"] = bits_kept(found, pattern.KEPT_ROWS, pattern.kept_word, supply("SIGNOFF_VDDL"))
     return figures
@@ -98,6 +99,7 @@ def main(argv):
         print(f"usage: readback.py {{{','.join(pattern.SEQUENCES)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
     return report("readback", lambda folder: measure(argv[1], folder), run_folder(argv, 2))
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
