@@ -84,10 +84,10 @@ def bits_kept(found, rows, word_of, vddl):
 
 
 def measure(bench, folder):
-    vdd = supply("SIGNOFF_VDD")
-    sense_order(folder / "run.log", pattern.SEQUENCES[bench]())
+    vdd, accesses = supply("SIGNOFF_VDD"), pattern.SEQUENCES[bench]()
+    sense_order(folder / "run.log", accesses)
     time, douts = load(folder / "readback.txt", [f"dout{bit}" for bit in range(pattern.BITS)])
-    figures = {"bits_correct": bits_correct(time, douts, pattern.reads(pattern.SEQUENCES[bench]()), vdd)}
+    figures = {"bits_correct": bits_correct(time, douts, pattern.reads(accesses), vdd)}
     if bench in pattern.KEPT_BENCHES:
         found = kept_values(folder / "run.log", pattern.KEPT_ROWS)
         figures["bits_kept"] = bits_kept(found, pattern.KEPT_ROWS, pattern.kept_word, supply("SIGNOFF_VDDL"))
