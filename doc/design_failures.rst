@@ -37,7 +37,7 @@ A 4.2/0.3 nfet_01v8_lvt pair kept only 148 mV of overdrive after a 100 mV
 split at fs, -40 C, 1.62 V, where the bit lines precharge to 0.91 V. Shorter
 channels raised the threshold further (0.68 V at L = 0.2 to 0.25 um, from the
 halo implant), while L = 0.4 um gave 0.635 V. The pair is now 3.1/0.4
-(1.24 um2, offset sigma 6.9 mV by the kit's coefficient), with 172 mV of
+(1.24 um2, offset sigma 6.9 mV by the kit's coefficient), with 171 mV of
 overdrive after the split at fs cold (``precharge_level`` bench).
 
 4. Slow word-line rise at ss
@@ -179,7 +179,7 @@ sense enable (see note 7). Two attempts were made.
   from 556 to 691 ps against its 600 ps budget, and the read from 2.78 to
   2.85 ns. Halving the precharge loads and equaliser as well gave
   214.1 uW, but it lowered the fs cold precharge level from 0.91 to 0.85 V
-  and the input overdrive after a 100 mV split from 172 to 118 mV, so that
+  and the input overdrive after a 100 mV split from 171 to 118 mV, so that
   part was not kept.
 
 The row stays in ``signoff/pending`` with 218.3 uW. The next attempt must
