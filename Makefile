@@ -7,10 +7,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build macro test unit signoff pending blocks clean
+.PHONY: all build gds macro test unit signoff pending blocks clean
 
-all: build
+all: build gds
 
 # --------------------------------------------------------------------------
 # Generated sources
@@ -20,6 +21,12 @@ build:
 	$(PYTHON) benches/measure/pattern.py
 	git diff --exit-code -- spice/ninrow_array.sp benches/stim || \
 	    { echo "generated files differ from the committed ones"; exit 1; }
+
+# --------------------------------------------------------------------------
+# Layout of the cell array, written from its script every time
+# --------------------------------------------------------------------------
+gds:
+	$(KLAYOUT_PYTHON) layout/ninrow_array.py build/layout/ninrow_array.gds
 
 # --------------------------------------------------------------------------
 # Main job: the macro writes and reads the checkerboard at typical
@@ -41,7 +48,8 @@ BLOCK_RUNS := bitcell_k:$(FF):vdd=1.8 \
               $(foreach c,$(TT) $(SS) $(FS),vcell_switch:$(c)) vcell_switch:$(FF):vdd=1.8 \
               $(foreach c,$(ALL),precharge_level:$(c) sa_decision:$(c) replica_trip:$(c)) \
               $(foreach c,$(COLD),write_imbalance:$(c) replica_taps:$(c) control_timing:$(c)) \
-              no_vddl:$(TT) no_vddl:$(SS)
+              no_vddl:$(TT) no_vddl:$(SS) \
+              sa_offset:$(SS) sa_offset:$(FF)
 
 blocks:
 	@mkdir -p build/blocks
@@ -62,7 +70,7 @@ test: build unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \

@@ -40,7 +40,7 @@ rt2  t2_src  t2  500
 * --------------------------------------------------------------------------
 * Replica and row driver
 * --------------------------------------------------------------------------
-xrep en wle pre t0 t1 t2 vddh vok rdone vddh vddl 0 ninrow_replica
+xrep en wle pre t0 t1 t2 vddh vok rdone wloff vddh vddl 0 ninrow_replica
 xdec 0 0 0 0 en wle vddh
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7

@@ -5,7 +5,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ninrow_column.sp
 .include ../spice/ninrow_bitcell.sp
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 cbl_wire=3.2f float_level=0.9
 
 * --------------------------------------------------------------------------
 * Supplies
@@ -21,15 +21,15 @@ rlow   low_src  low  500
 * --------------------------------------------------------------------------
 * Precharge reference column
 * --------------------------------------------------------------------------
-* The first run takes the precharge level from this column, and the second
-* run sets the input sources to that level.
+* The first run takes the precharge level from this column, and the later
+* runs set the inputs to that level.
 vpre   pre_src  0    pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0)
 rpre   pre_src  pre  500
 xcolpre bl_pre blb_pre pre low low low dout_pre vddh vss ninrow_column
 cdpre   dout_pre vss 15f
 * estimated wire load, 16 cells at 0.20 fF
-cwpre0  bl_pre   vss 3.2f
-cwpre1  blb_pre  vss 3.2f
+cwpre0  bl_pre   vss {cbl_wire}
+cwpre1  blb_pre  vss {cbl_wire}
 xc00 bl_pre blb_pre vss vddl_cell vss ninrow_bitcell
 xc01 bl_pre blb_pre vss vddl_cell vss ninrow_bitcell
 xc02 bl_pre blb_pre vss vddl_cell vss ninrow_bitcell
@@ -85,7 +85,56 @@ xcol   bl blb low low se low dout vddh vss ninrow_column
 cdout  dout     vss  15f
 .ic v(xcol.q)=0
 
+* --------------------------------------------------------------------------
+* Column on floating bit lines
+* --------------------------------------------------------------------------
+* Both lines start at the precharge level with blf 100 mV above blbf, and
+* nothing holds them, so the pair's kickback moves them freely. Each line
+* carries its 16 cells and the wire load. Its sense enable has a source of
+* its own, so the first column's figures see the same load as before.
+vsef   sef_src  0    pwl(0 0 3n 0 3.15n {vdd})
+rsef   sef_src  sef  500
+xcolf  blf blbf low low sef low doutf vddh vss ninrow_column
+cdoutf doutf    vss  15f
+cwf0   blf      vss  {cbl_wire}
+cwf1   blbf     vss  {cbl_wire}
+xf00 blf blbf vss vddl_cell vss ninrow_bitcell
+xf01 blf blbf vss vddl_cell vss ninrow_bitcell
+xf02 blf blbf vss vddl_cell vss ninrow_bitcell
+xf03 blf blbf vss vddl_cell vss ninrow_bitcell
+xf04 blf blbf vss vddl_cell vss ninrow_bitcell
+xf05 blf blbf vss vddl_cell vss ninrow_bitcell
+xf06 blf blbf vss vddl_cell vss ninrow_bitcell
+xf07 blf blbf vss vddl_cell vss ninrow_bitcell
+xf08 blf blbf vss vddl_cell vss ninrow_bitcell
+xf09 blf blbf vss vddl_cell vss ninrow_bitcell
+xf10 blf blbf vss vddl_cell vss ninrow_bitcell
+xf11 blf blbf vss vddl_cell vss ninrow_bitcell
+xf12 blf blbf vss vddl_cell vss ninrow_bitcell
+xf13 blf blbf vss vddl_cell vss ninrow_bitcell
+xf14 blf blbf vss vddl_cell vss ninrow_bitcell
+xf15 blf blbf vss vddl_cell vss ninrow_bitcell
+.ic v(blf)={float_level} v(blbf)={float_level-0.1} v(xcolf.q)=0
+.ic v(xf00.q)=0 v(xf00.qb)=0.7
+.ic v(xf01.q)=0 v(xf01.qb)=0.7
+.ic v(xf02.q)=0 v(xf02.qb)=0.7
+.ic v(xf03.q)=0 v(xf03.qb)=0.7
+.ic v(xf04.q)=0 v(xf04.qb)=0.7
+.ic v(xf05.q)=0 v(xf05.qb)=0.7
+.ic v(xf06.q)=0 v(xf06.qb)=0.7
+.ic v(xf07.q)=0 v(xf07.qb)=0.7
+.ic v(xf08.q)=0 v(xf08.qb)=0.7
+.ic v(xf09.q)=0 v(xf09.qb)=0.7
+.ic v(xf10.q)=0 v(xf10.qb)=0.7
+.ic v(xf11.q)=0 v(xf11.qb)=0.7
+.ic v(xf12.q)=0 v(xf12.qb)=0.7
+.ic v(xf13.q)=0 v(xf13.qb)=0.7
+.ic v(xf14.q)=0 v(xf14.qb)=0.7
+.ic v(xf15.q)=0 v(xf15.qb)=0.7
+
 .save v(vddh) v(pre) v(bl_pre) v(se) v(bl) v(blb) v(xcol.q) v(dout)
+.save v(sef) v(blf) v(blbf) v(xcolf.q) v(xcolf.xsa.tail)
+.save @m.xcolf.xsa.xin0.msky130_fd_pr__nfet_01v8_lvt[vth]
 
 * Gear integration, because the trapezoidal rule rings on the 500 ohm inputs
 * at long time steps and shows as false supply current.
@@ -146,6 +195,46 @@ end
 if (t_d1 < 1e98) & (t_q1 < 1e98) & (t_d1 > t_q1) & (t_d1 < 12e-9)
   let buffer = (t_d1 - t_q1)*1e12
   echo "sa.buffer_fall_ps = $&buffer"
+end
+
+* floating lines
+* The overdrive is taken at the lowest point of the high line while sense
+* enable is high, against the pair's threshold once the tail has fallen. The
+* split is the least between the lines until q decides.
+alterparam float_level = $input_level
+reset
+tran 5p 6n 0 20p
+let vdd_h = 1e99
+let t_se = 1e99
+let t_q = 1e99
+let t_eval = 1e99
+let high_min = 1e99
+let split_min = 1e99
+let vth_in = 1e99
+meas tran vdd_h find v(vddh) at=0.5n
+let half = vdd_h/2
+meas tran t_se when v(sef)=$&half rise=1
+meas tran t_q  when v(xcolf.q)=$&half rise=1
+meas tran t_eval when v(xcolf.xsa.tail)=0.05 fall=1
+meas tran high_min min v(blf) from=$&t_se to=5.9n
+let split_f = v(blf) - v(blbf)
+meas tran split_min min split_f from=$&t_se to=$&t_q
+meas tran vth_in find @m.xcolf.xsa.xin0.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&t_eval
+if (high_min lt 1e98) & (vth_in lt 1e98)
+  let drop = 1000*($input_level - high_min)
+  let overdrive = 1000*(high_min - vth_in)
+  echo "kick_high_min_v = $&high_min"
+  echo "kick_drop_mv = $&drop"
+  echo "kick_vth_v = $&vth_in"
+  echo "kick_overdrive_mv = $&overdrive"
+end
+if (t_q lt 1e98) & (t_q gt t_se) & (t_q lt 5.9e-9)
+  let decide = (t_q - t_se)*1e12
+  echo "kick_decision_ps = $&decide"
+  if split_min lt 1e98
+    let split_mv = 1000*split_min
+    echo "kick_split_min_mv = $&split_mv"
+  end
 end
 .endc
 .end

@@ -185,3 +185,95 @@ sense enable (see note 7). Two attempts were made.
 The row stays in ``signoff/pending`` with 218.3 uW. The next attempt must
 shorten the read bit-line swing and cut the sense amplifier's internal
 node charge.
+
+18. Sense enable while the word line was open
+=============================================
+
+Sense enable rose about 250 ps before the word line fell, because it was two
+gates after the replica event while the word line closed through five. The
+sense amplifiers' kickback then reached the open cells, and ``vcell`` of the
+read row fell to 82% of VDDH at sf, 125 C and 1.98 V. The replica now has a
+word-line close detector (``wloff``) on its own word line, which is driven
+and loaded like a row's, and sense enable is a NAND4 of the replica event,
+the access enable, the read select and ``wloff``. Sense enable now rises 310
+to 470 ps after the addressed word line has fallen below half swing, and the
+read row stays at 98.9% of VDDH or more while its word line is open
+(``read_access`` at tt and ss, schematic). The longer path first raised the
+read access at ss cold from 2.85 to 4.11 ns. A stronger word-line pull-down
+(nfet 2.0 um), a stronger word-line-enable fall and a faster supply detector
+took back about 100 ps of it (``control_timing`` at ss).
+
+19. Replica supply ahead of the addressed row
+=============================================
+
+The replica's copy of the predecoder was half size and drove one select
+gate, while a predecoder line drives four selects and four NAND3s, so the
+replica's ``vcell`` led the row's by 30 to 43 ps. The half-size copy now
+carries half of a line's gate load, and the replica's ``vcell``, word-line
+and bit-line wiring are set from the extracted array (25.0, 14.8 and 12.1 fF
+against the 4.8, 4.8 and 3.2 fF first estimated). The row's supply is at
+100% of VDDH when its word line opens at ss, fs and ff (``control_timing``).
+
+20. Sense-amplifier offset at the fast hot corner
+=================================================
+
+This failure is open. The fixed-seed offset run of the sense amplifier gives
+7.38 mV sigma at ss, -40 C, 1.62 V but 16.4 mV at ff, 125 C, 1.98 V, against
+8.33 mV (six sigma of 50 mV). At ff the bit lines precharge to about 1.55 V,
+so the input pair has about 1.1 V of overdrive and little gain, and the
+mismatch of the latch devices dominates. The same run showed that the NAND
+output latch loads the two outputs unequally while it holds a word, so the
+trip point moves by 6.3 mV at ss and 34.8 mV at ff with the previous output.
+Two minimum inverters between the amplifier and the latch removed the shift
+in a trial run, at 100 ps more decision time, and are not in the circuit yet.
+Reads are not at risk today, because the split at sense enable is above
+885 mV at every corner.
+
+21. Kickback on floating bit lines
+==================================
+
+This failure is open. Since sense enable waits for the word line to close,
+the bit lines float when the amplifier fires, and the tail and drain edges
+couple through the input pair's gates onto them. On a line of 16 cells and
+the estimated wiring the high line falls by 232 mV at ss and 222 mV at fs,
+-40 C, which leaves 63 and 49 mV of overdrive against the 150 mV rule, and
+the decision takes 765 and 726 ps instead of 417 and 377 ps
+(``sa_decision``). Cutting the inputs off the lines made it worse, because
+the inputs then fell to 0.50 V. A compensating nfet_01v8_lvt of 1.55/0.4 on
+each line, with its channel on ``se``, gave 201 and 182 mV in a trial run and
+is not in the circuit yet.
+
+22. Diagonal poly spacing in the cell
+=====================================
+
+The first drawn cell failed poly.2 in both KLayout and Magic, because the two
+cross-coupling poly pads were 0.19 um apart corner to corner against 0.21 um.
+Narrower pads then failed Magic's licon.8a, because the 0.15 um gate is
+narrower than the 0.17 um contact and gives it no enclosure. The pads are
+now 0.33 um with the two contact rows 0.455 um apart.
+
+23. Poly contact close to p-diffusion
+=====================================
+
+Magic's rules ask for 0.235 um from a poly contact to p-diffusion, more than
+the 0.19 um of licon.14 in the KLayout deck. The pull-up band was moved up
+by 0.06 um, which set the row pitch to 3.75 um.
+
+24. Bit-line coupling in the first extraction
+=============================================
+
+The first extraction gave 5.56 fF from each bit line to the next column's
+complement 0.32 um away, out of 12.4 fF. The metal-2 bit lines are now evenly
+spaced at 1.32 um and reached by metal-1 jogs, and the edge ground tracks
+carry the same jogs, so that both lines of a pair see the same neighbours.
+The coupling is now 3.05 fF, and the two lines of a pair differ by less than
+0.1%.
+
+25. Array leakage window at the select edge
+===========================================
+
+The first run of the drawn array's leakage bench failed its settle rule in
+the VDDL state (1.029 against 1.083 uW), because its window ended where
+``vsel_n`` crossed half supply and so took in the displacement current of the
+switch gates. The state now ends where ``vsel_n0`` first moves 0.1% of VDDH,
+and a test covers it.

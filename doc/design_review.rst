@@ -5,10 +5,11 @@ Ninrow design review
 The architecture ("Ninrow architecture") was reviewed against the
 specification before design work, by working concrete cases through it, and
 was then fixed. A second reading of the architecture against the
-specification added three cases (R1 to R3). The table below lists every finding, its
+specification added three cases (R1 to R3), and a review of the first
+circuit added DR16 to DR23. The table below lists every finding, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not run" and "not built" mean exactly that, and each such item stands in
-``signoff/pending``. Figures are from the schematic.
+``signoff/pending``. Figures are from the schematic unless they are marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - medium
      - Each input device has W x L of 1.24 um2 (6.9 mV sigma by the kit's
        coefficient).
-     - The 50-sample offset run is not built yet. Listed.
+     - ``sa_offset``, 50 fixed-seed samples, project row
+       ``sa_offset_sigma`` (at most 8.33 mV): 7.38 mV at ss cold, met, and
+       16.4 mV at ff hot, missed. The trip point also moves with the previous
+       output. Open, listed.
    * - DR5
      - The replica detector sits at its own trip point at cold, and fires in
        idle at 125 C.
@@ -85,7 +89,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - VDDL rising after the power-on reset spoils the trim for good.
      - medium
      - The search waits for ``vddl_ok``, and a re-trim can be requested.
-     - The trim logic and the power-up deck are not built yet. Listed.
+     - ``power_up`` at tt, each supply first: peak 0.169 mA on VDDH and
+       0.041 mA on VDDL, every idle row at 700 mV, row 5 written and read
+       (schematic, before the extracted array). Project rows at tt. The trim
+       logic is not built yet. Listed.
    * - DR11
      - The leakage allowances did not reach a ratio of 3.
      - medium
@@ -117,8 +124,75 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - DR15
      - The replica is not drawn, so extraction moves the split.
      - medium
-     - Replica load to follow the extracted bit line.
-     - The array is not drawn yet. Listed.
+     - The replica's bit-line, word-line and ``vcell`` wiring are set from
+       the extracted array (12.1, 14.8 and 25.0 fF).
+     - Every macro bench runs on the extracted array. ``read_access`` at ss
+       cold, extracted: 834 mV split at code 4. Code 0 is not run on the
+       macro yet. Listed.
+   * - DR16
+     - Sense enable fires while the word line is open, and kickback pulls
+       the read row's ``vcell`` to 82% of VDDH.
+     - medium-high
+     - Sense enable waits for ``wloff``, which rises once the replica word
+       line, driven and loaded like a row's, is below half swing.
+     - Project row ``vcell_open_read`` (at least 90% at all five corners,
+       extracted), and every read deck asserts that sense enable rises after
+       the addressed word line has fallen below half swing. ``read_access``
+       at ss cold, extracted: 97.7%.
+   * - DR17
+     - The replica's supply leads the addressed row's.
+     - medium
+     - The half-size predecoder copy carries half a predecoder line's gate
+       load, and the replica's ``vcell`` line has the extracted row's wiring.
+     - Project row ``vcell_at_word_line`` (at least 95% at all five
+       corners, extracted). ``read_access`` at ss cold, extracted: 100.1%.
+   * - DR18
+     - No bench can see a fault of the address decoder.
+     - medium
+     - A decoder bench over all 16 addresses and a macro address walk with
+       unique words.
+     - Project rows ``decoder_rows_selected`` and ``decoder_all_rows_held``
+       at all five corners, the planted fault with two predecoder lines
+       swapped, and ``address_walk`` at tt (reads in reverse order, writes in
+       a walk order, cells checked at their nodes).
+   * - DR19
+     - The write pulse is set by the read path.
+     - medium-low
+     - The write closes on the replica event plus a delay of its own, so the
+       tap code lengthens it.
+     - Project row ``write_flip_margin`` (at least 200 ps from the flip to
+       the word line's fall, whole row written, codes 0 and 7, ss and fs
+       cold, schematic with the extracted wiring). ``write_margin`` at fs
+       cold: 861 ps at code 0 and 988 ps at code 7.
+   * - DR20
+     - The tap cannot move the ``vcell`` level at which the word line opens.
+     - medium
+     - That level is held with a fixed margin of 5% over the 90% rule.
+     - ``vcell_at_word_line`` at code 4 on the extracted array. The tap loads
+       only the replica bit line, after the word line has risen, so the level
+       is the same at code 0. That was argued, not run at code 0 on the
+       macro. The logic case waits for the trim logic. Listed.
+   * - DR21
+     - The 90% rule cannot hold while a whole row flips.
+     - medium
+     - The rule covers reads only, and writes are judged by their flip
+       margin.
+     - ``vcell_open_read`` on reads, ``write_flip_margin`` on writes. In a
+       whole-row write ``vcell`` falls to 72% of VDDH at fs cold
+       (``control_timing``).
+   * - DR22
+     - Kickback lands on floating bit lines in the new order.
+     - medium
+     - Not fixed yet. A compensating device on each line was tried.
+     - ``sa_decision`` at ss and fs cold, floating lines: 63 and 49 mV of
+       overdrive against 150 mV, decisions of 765 and 726 ps. Open, listed.
+       The read access on the extracted array at ss cold is 4.0 ns.
+   * - DR23
+     - VDDL sinks twice the charge stated.
+     - low
+     - The pin table states at least 100 fC an access.
+     - ``rw_power`` prints ``vddl_current_ua``: 4.97 uA returned into VDDL at
+       tt (schematic, before the extracted array).
    * - R1
      - With VDDL absent and ``rrdv_en`` low, a trim search that waits for
        ``vddl_ok`` never starts, so every host request hangs.
@@ -138,7 +212,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - A configuration of kind analog for ``ninrow_array`` with DRC, LVS and
        the planted layout fault, whose extracted netlist the macro benches
        use.
-     - The array is not drawn yet. Listed.
+     - ``signoff/ninrow_array.toml``: DRC clean in KLayout and Magic, LVS
+       match, and the planted fault (one row's pull-up source strap left
+       out) fails LVS.
    * - R3
      - A hold margin taken with bit lines at the precharge level reads high,
        because idle bit lines float down to near 0 V.

@@ -14,11 +14,6 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 
-# estimated wire loads per cell pitch (3.0 um wide, 2.0 um tall), in fF
-WORD_LINE_FF = 0.30
-VCELL_FF = 0.30
-BIT_LINE_FF = 0.20
-
 RULE = "* " + "=" * 74
 SECTION = "* " + "-" * 74
 OUTPUT = Path(__file__).resolve().parent / "ninrow_array.sp"
@@ -68,18 +63,7 @@ def netlist():
             lines.append(f"{name:<14s} bl{c:<2d} blb{c:<2d} wl{r:<2d} vcell{r:<2d} vss ninrow_bitcell")
         lines.append("")
 
-    lines += [SECTION, "* Estimated wire loads", SECTION]
-    lines.append("* Plain capacitors stand in for the wiring until the array is extracted.")
-    for r in range(ROWS):
-        lines.append(f"cwl_r{r:<2d}     wl{r:<2d}    vss  {WORD_LINE_FF * COLUMNS:.2f}f")
-    for r in range(ROWS):
-        lines.append(f"cvcell_r{r:<2d}  vcell{r:<2d} vss  {VCELL_FF * COLUMNS:.2f}f")
-    for c in range(COLUMNS):
-        lines.append(f"cbl_c{c:<2d}     bl{c:<2d}    vss  {BIT_LINE_FF * ROWS:.2f}f")
-    for c in range(COLUMNS):
-        lines.append(f"cblb_c{c:<2d}    blb{c:<2d}   vss  {BIT_LINE_FF * ROWS:.2f}f")
-
-    lines += ["", ".ends ninrow_array", ""]
+    lines += [".ends ninrow_array", ""]
     return "\n".join(lines)
 
 

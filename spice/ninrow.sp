@@ -15,7 +15,7 @@
 * control
 xctrl clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+ tap0 tap1 tap2 rrdv_en vok rdone a0 a1 a2 a3
++ tap0 tap1 tap2 rrdv_en vok rdone wloff a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + t0 t1 t2 en wle pre wen se rrdv vddh vss ninrow_ctrl
 
@@ -26,7 +26,7 @@ xrowdec a0 a1 a2 a3 en wle rrdv
 + vddh vss ninrow_rowdec
 
 * replica
-xreplica en wle pre t0 t1 t2 rrdv vok rdone vddh vddl vss ninrow_replica
+xreplica en wle pre t0 t1 t2 rrdv vok rdone wloff vddh vddl vss ninrow_replica
 
 * array
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

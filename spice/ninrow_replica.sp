@@ -18,14 +18,14 @@ xpg0 bl    wl    q     vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218
 xpg1 blb   wl    vcell vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ninrow_replica_cell
 
-.subckt ninrow_replica en wle pre t0 t1 t2 rrdv_en vok rdone vddh vddl vss
+.subckt ninrow_replica en wle pre t0 t1 t2 rrdv_en vok rdone wloff vddh vddl vss
 
 * --------------------------------------------------------------------------
 * Replica supply
 * --------------------------------------------------------------------------
 * The select path copies a row's (predecoder NAND3, inverter, select AOI).
-* The predecoder copy is half size, so vcell_rep starts a little after the
-* addressed row's vcell and the word line can only open later, never early.
+* The predecoder copy is half size and carries half of a predecoder line's
+* eight gate loads, so vcell_rep rises with the addressed row's vcell.
 xrinvp  rrdv_n   rrdv_en vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as in the row decoder
 xrinvn  rrdv_n   rrdv_en vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselap0 sel_n    en      vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half a predecoder, later is safe
@@ -36,6 +36,11 @@ xselan1 sela_s0  vddh    sela_s1 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 
 xselan2 sela_s1  vddh    vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xselip  sel      sel_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ half a predecoder
 xselin  sel      sel_n   vss     vss  sky130_fd_pr__nfet_01v8     w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xseld0  vss      sel     vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ dummy gate load, with the select
+xseld1  vss      sel     vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ half of four selects and four NAND3s
+xseld2  vss      sel     vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xseld3  vddh     sel     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xseld4  vddh     sel     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xselp0  sel_s0   rrdv_n  vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ copy of row select
 xselp1  sel_s1   rwl     sel_s0  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xselp2  vsel_rep sel     sel_s1  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -46,15 +51,15 @@ xseln2  vsel_rep rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 
 xseln3  vsel_rep rrdv_n  vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xswitch vsel_rep vcell_rep vddh vddl vss ninrow_vcell_switch
-cvcell vcell_rep vss 4.8f  $ estimated wire load, 16 cells
+cvcell vcell_rep vss 25.0f  $ wiring of an extracted row's vcell line
 
 * supply detector
-* The NAND trips high on vcell_rep (weak long stack, strong pull-up). The
+* The NAND trips high on vcell_rep (weak stack, strong pull-up). The
 * decoder and word-line stages after it cover the rest of the rise.
 xokap0 ok_n  vcell_rep vddh  vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ strong, raises the trip
 xokap1 ok_n  en        vddh  vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xokan0 ok_n  vcell_rep ok_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ weak, raises the trip
-xokan1 ok_s0 en        vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xokan0 ok_n  vcell_rep ok_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ against the strong pull-up, trip near 0.8 VDDH
+xokan1 ok_s0 en        vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xokdp  vok   ok_n      vddh  vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ one NAND3 input, fast
 xokdn  vok   ok_n      vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -68,7 +73,7 @@ xrwnn0 rwl_n  wle   rwn_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4
 xrwnn1 rwn_s0 vddh  rwn_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrwnn2 rwn_s1 vddh  vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrwdp  rwl    rwl_n vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ copy of word-line driver
-xrwdn  rwl    rwl_n vss    vss  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xrwdn  rwl    rwl_n vss    vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * word-line load of a row (4 pass gates in the two active cells, 28 here)
 xrwload0 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ gate of 4 pass gates
@@ -78,7 +83,7 @@ xrwload3 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=
 xrwload4 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrwload5 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrwload6 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-crwl rwl vss 4.8f  $ estimated wire load, 16 cells
+crwl rwl vss 14.8f  $ wiring of an extracted word line
 
 * --------------------------------------------------------------------------
 * Replica column
@@ -103,8 +108,8 @@ xcell12 rbl rblb vss vcell_rep vss ninrow_replica_cell
 xcell13 rbl rblb vss vcell_rep vss ninrow_replica_cell
 xcell14 rbl rblb vss vcell_rep vss ninrow_replica_cell
 xcell15 rbl rblb vss vcell_rep vss ninrow_replica_cell
-crbl  rbl  vss 3.2f  $ estimated wire load, 16 cells
-crblb rblb vss 3.2f  $ estimated wire load, 16 cells
+crbl  rbl  vss 12.1f  $ wiring of an extracted bit line
+crblb rblb vss 12.1f  $ wiring of an extracted bit line
 
 * precharge to VDDH
 xpreip pre_n pre   vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one precharge pair
@@ -169,5 +174,12 @@ xdonen0 rdone_n det     done_s0 vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 a
 xdonen1 done_s0 wok     vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 xdoneip rdone   rdone_n vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the control latch
 xdonein rdone   rdone_n vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+
+* word-line close detector
+* wloff rises only once rwl, which falls with the addressed word line, is
+* below half swing. Sense enable waits for it, so the sense amplifiers'
+* kickback never reaches an open cell.
+xoffp   wloff   rwl     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ on in idle, trip near half
+xoffn   wloff   rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one NAND4 input
 
 .ends ninrow_replica

@@ -15,8 +15,10 @@ def ramp(time, start, low, high, edge=0.1e-9):
     return low + (high - low) * numpy.clip((time - start) / edge, 0, 1)
 
 
-def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2):
-    """Ideal waves of the read_access sequence; delays[(index, bit)] sets one data-out delay in ns."""
+def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.8, dips=None):
+    """Ideal waves of the read_access sequence; delays[(index, bit)] sets one data-out delay in ns,
+    and dips[index] = (time in ns after the edge, share of VDD) pulls the addressed row's supply down."""
+    dips = dips or {}
     delays = delays or {}
     accesses = pattern.read_access()
     time = numpy.arange(0, pattern.stop_ns(accesses), 0.01) * 1e-9
@@ -28,7 +30,12 @@ def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2):
         rise = pattern.rise_ns(index) * 1e-9
         edge = rise - 0.05e-9
         waves["clk"] += ramp(time, edge, 0, VDD) - ramp(time, edge + 10e-9, 0, VDD)
-        waves[f"wl{access.row}"] += ramp(time, rise + wl_at * 1e-9, 0, VDD) - ramp(time, rise + 3e-9, 0, VDD)
+        waves[f"wl{access.row}"] += ramp(time, rise + wl_at * 1e-9, 0, VDD) - ramp(time, rise + wl_close * 1e-9, 0, VDD)
+        supply = f"vcell{access.row}"
+        waves[supply] += ramp(time, rise + 0.5e-9, 0, VDD) - ramp(time, rise + 5e-9, 0, VDD)
+        if index in dips:
+            at, share = dips[index]
+            waves[supply] -= ramp(time, rise + at * 1e-9, 0, (1 - share) * VDD) - ramp(time, rise + (at + 0.1) * 1e-9, 0, (1 - share) * VDD)
         waves["pre"] += ramp(time, rise + pre_at * 1e-9, 0, VDD) - ramp(time, rise + 20e-9, 0, VDD)
         if access.write:
             continue
@@ -58,8 +65,30 @@ def test_longest_delay_is_taken_in_either_read():
 
 
 def test_sense_before_word_line_fails():
-    with pytest.raises(MeasureError, match="before the word line"):
+    with pytest.raises(MeasureError, match="before the word line closed"):
         figures(*macro(se_at=0.8, wl_at=1.0), VDD, pattern.read_access())
+
+
+def test_sense_while_word_line_open_fails():
+    with pytest.raises(MeasureError, match="before the word line closed"):
+        figures(*macro(se_at=1.7, wl_at=1.0, wl_close=1.8), VDD, pattern.read_access())
+
+
+def test_row_supply_while_open():
+    found = figures(*macro(), VDD, pattern.read_access())
+    assert found["vcell_open_min_pct"] == pytest.approx(100, abs=0.1)
+    assert found["vcell_at_wl_pct"] == pytest.approx(100, abs=0.1)
+    # the lowest read is taken, whichever of the two reads of row 0 dips further
+    for first, second in ((0.85, 0.92), (0.92, 0.85)):
+        found = figures(*macro(dips={2: (1.3, first), 4: (1.3, second)}), VDD, pattern.read_access())
+        assert found["vcell_open_min_pct"] == pytest.approx(85, abs=0.5)
+        assert found["vcell_at_wl_pct"] == pytest.approx(100, abs=0.1)
+    # a dip after the word line has closed does not count
+    found = figures(*macro(dips={3: (2.0, 0.5)}), VDD, pattern.read_access())
+    assert found["vcell_open_min_pct"] == pytest.approx(100, abs=0.1)
+    # a supply still low when the word line opens
+    found = figures(*macro(dips={3: (0.95, 0.8)}), VDD, pattern.read_access())
+    assert found["vcell_at_wl_pct"] < 85
 
 
 def test_precharge_before_data_fails():
@@ -78,4 +107,5 @@ def test_wrong_word_and_files(corner, capsys):
     time, waves = macro()
     write_wrdata(corner / "access.txt", time, [waves[name] for name in VECTORS])
     assert main(["access.py"]) == 0
-    assert capsys.readouterr().out == "t_access_ns = 3\nsplit_mv = 210\n"
+    assert capsys.readouterr().out == ("t_access_ns = 3\nsplit_mv = 210\n"
+                                       "vcell_open_min_pct = 100\nvcell_at_wl_pct = 100\n")

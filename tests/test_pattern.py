@@ -28,3 +28,75 @@ def test_rrdv_modes():
     assert "vrrdv rrdv_src 0 0\n" in pattern.include("no_vddl")
     assert "vrrdv rrdv_src 0 {vdd}\n" in pattern.include("edge_rows")
     assert "{tstate}" in pattern.include("idle_leakage")
+
+
+def replay(accesses, rows, preload):
+    """(wrong reads, rows left with a wrong word) on a behavioural array whose
+    decoder sends each address to rows[address]."""
+    cells = {row: preload(row) for row in range(16)}
+    misread = 0
+    for access in accesses:
+        if access.write:
+            cells[rows[access.row]] = access.word
+        else:
+            misread += cells[rows[access.row]] != access.word
+    expected = {access.row: access.word for access in accesses if access.write}
+    return misread, sum(cells[row] != word for row, word in expected.items())
+
+
+def decoder_faults():
+    """Address maps of every swap of two address bits and every stuck address bit."""
+    faults = {}
+    for first in range(4):
+        for second in range(first + 1, 4):
+            def swapped(address, first=first, second=second):
+                one, two = (address >> first) & 1, (address >> second) & 1
+                return address & ~(1 << first | 1 << second) | one << second | two << first
+            faults[f"a{first} and a{second} swapped"] = [swapped(address) for address in range(16)]
+        faults[f"a{first} stuck at 0"] = [address & ~(1 << first) for address in range(16)]
+        faults[f"a{first} stuck at 1"] = [address | 1 << first for address in range(16)]
+    faults["rows 1 and 2 swapped"] = [0, 2, 1] + list(range(3, 16))
+    return faults
+
+
+def test_address_walk_sees_every_decoder_fault():
+    accesses = pattern.address_walk()
+    assert replay(accesses, list(range(16)), pattern.row_word) == (0, 0)
+    for name, rows in decoder_faults().items():
+        misread, misplaced = replay(accesses, rows, pattern.row_word)
+        assert misread and misplaced, name
+
+
+def test_checkerboard_is_blind_to_swapped_rows():
+    rows = decoder_faults()["rows 1 and 2 swapped"]
+    misread, _ = replay(pattern.checkerboard(), rows, lambda row: 0)
+    assert misread == 0
+
+
+def test_address_walk_words_and_order():
+    accesses = pattern.address_walk()
+    reads = [access for access in accesses if not access.write]
+    writes = [access for access in accesses if access.write]
+    assert [access.row for access in reads] == list(range(15, -1, -1))
+    assert [access.word for access in reads] == [pattern.row_word(row) for row in range(15, -1, -1)]
+    assert [access.row for access in writes] == list(pattern.WALK_ORDER)
+    assert sorted(pattern.WALK_ORDER) == list(range(16)) and list(pattern.WALK_ORDER) != sorted(pattern.WALK_ORDER)
+    assert all(access.word == pattern.walk_word(access.row) for access in writes)
+    assert pattern.row_word(0) == 0xF0F0 and pattern.row_word(5) == 0xA5A5
+    assert pattern.walk_word(0) == 0x00FF and pattern.walk_word(5) == 0x55AA
+    preloaded = {pattern.row_word(row) for row in range(16)}
+    written = {pattern.walk_word(row) for row in range(16)}
+    assert len(preloaded) == len(written) == 16 and not preloaded & written
+    for bit in range(16):
+        assert sum((pattern.row_word(row) >> bit) & 1 for row in range(16)) == 8
+        assert sum((pattern.walk_word(row) >> bit) & 1 for row in range(16)) == 8
+
+
+def test_address_walk_checks_every_cell():
+    rows, word_of = pattern.kept_cells("address_walk")
+    assert list(rows) == list(range(16)) and word_of is pattern.walk_word
+    assert pattern.kept_cells("edge_rows") == (pattern.KEPT_ROWS, pattern.kept_word)
+    text = pattern.generated()["address_walk_kept.inc"]
+    assert ".ic v(xdut.xarray.xcell_r3_c1_q)={vddl} v(xdut.xarray.xcell_r3_c1_qb)=0" in text
+    assert ".ic v(xdut.xarray.xcell_r3_c2_q)=0 v(xdut.xarray.xcell_r3_c2_qb)={vddl}" in text
+    assert text.count("find v(xdut.xarray.xcell_r") == 512

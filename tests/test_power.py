@@ -11,15 +11,16 @@ from waves import MeasureError
 VDD, VDDL = 1.8, 0.7
 
 
-def run(amps, spike=0.0, wrong=False):
+def run(amps, spike=0.0, wrong=False, returned=2e-6):
     accesses = pattern.rw_power()
     time = numpy.arange(0, pattern.stop_ns(accesses), 0.05) * 1e-9
     waves = {name: numpy.zeros_like(time) for name in VECTORS}
     waves["vddh"][:], waves["vddl"][:] = VDD, VDDL
     waves["i_vddh"][:] = -amps
-    waves["i_vddl"][:] = 2e-6
+    waves["i_vddl"][:] = returned
     first = time < (pattern.rise_ns(SKIP_CYCLES) - 10) * 1e-9
     waves["i_vddh"][first] -= spike
+    waves["i_vddl"][first] += spike
     for index, access in enumerate(accesses):
         if not access.write:
             after = time >= (pattern.rise_ns(index) + 3) * 1e-9
@@ -32,6 +33,17 @@ def run(amps, spike=0.0, wrong=False):
 def test_known_power_without_the_start():
     found = figures(*run(50e-6, spike=1e-3), VDD, pattern.rw_power())
     assert found["power_uw"] == pytest.approx(50 * 1.8 - 2 * 0.7, rel=1e-6)
+
+
+def test_known_vddl_current_without_the_start():
+    found = figures(*run(50e-6, spike=1e-3, returned=5e-6), VDD, pattern.rw_power())
+    assert found["vddl_current_ua"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_vddl_current_drawn_is_negative():
+    found = figures(*run(50e-6, returned=-3e-6), VDD, pattern.rw_power())
+    assert found["vddl_current_ua"] == pytest.approx(-3.0, rel=1e-6)
+    assert found["power_uw"] == pytest.approx(50 * 1.8 + 3 * 0.7, rel=1e-6)
 
 
 def test_wrong_read_fails():
@@ -47,4 +59,11 @@ def test_files(corner, capsys):
     time, waves = run(100e-6)
     write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS])
     assert main(["power.py"]) == 0
-    assert capsys.readouterr().out == "power_uw = 178.6\n"
+    assert capsys.readouterr().out == "power_uw = 178.6\nvddl_current_ua = 2\n"
+
+
+def test_missing_vddl_current_fails(corner):
+    write_orders(corner, pattern.rw_power())
+    time, waves = run(100e-6)
+    write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS if name != "i_vddl"])
+    assert main(["power.py"]) == 1

@@ -92,3 +92,41 @@ def test_sense_enable_order(corner, capsys):
     assert run(corner, "checkerboard", capsys) == (1, "")
     write_orders(corner, accesses, skip=20)
     assert run(corner, "checkerboard", capsys) == (1, "")
+
+
+def walk_log(folder, rows=None):
+    """run.log of the address walk; rows maps each row to the row whose new word its cells hold."""
+    rows = list(range(16)) if rows is None else rows
+    write_orders(folder, pattern.address_walk())
+    lines = [(folder / "run.log").read_text()]
+    for row in range(16):
+        for column in range(pattern.BITS):
+            bit = (pattern.walk_word(rows[row]) >> column) & 1
+            lines.append(f"kept_r{row}_c{column}_q          =  {VDDL * bit:.6e}")
+            lines.append(f"kept_r{row}_c{column}_qb         =  {VDDL * (1 - bit):.6e}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_address_walk_all_correct(corner, capsys):
+    write_wrdata(corner / "readback.txt", *douts_for(pattern.address_walk()))
+    walk_log(corner)
+    assert run(corner, "address_walk", capsys) == (0, "bits_correct = 256\nbits_kept = 256\n")
+
+
+def test_address_walk_rows_swapped(corner, capsys):
+    # rows 1 and 2 read each other's word, and hold each other's new word at the end
+    accesses = pattern.address_walk()
+    swapped = [pattern.Access(access.write, access.row, pattern.row_word({1: 2, 2: 1}.get(access.row, access.row)))
+               if not access.write else access for access in accesses]
+    write_wrdata(corner / "readback.txt", *douts_for(swapped))
+    walk_log(corner, [0, 2, 1] + list(range(3, 16)))
+    differ = bin(pattern.row_word(1) ^ pattern.row_word(2)).count("1")
+    assert run(corner, "address_walk", capsys) == (0, f"bits_correct = {256 - 2 * differ}\nbits_kept = {256 - 2 * differ}\n")
+
+
+def test_address_walk_needs_every_row(corner, capsys):
+    write_wrdata(corner / "readback.txt", *douts_for(pattern.address_walk()))
+    walk_log(corner)
+    text = (corner / "run.log").read_text().replace("kept_r15_c15_qb", "kept_r15_c15_qx")
+    (corner / "run.log").write_text(text)
+    assert run(corner, "address_walk", capsys) == (1, "")

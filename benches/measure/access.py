@@ -7,9 +7,13 @@
 t_access_ns is the longest delay from the clock's rising edge to a data-out
 bit crossing half supply, over every bit of the reads that toggle every bit.
 split_mv is the smallest bit-line differential, taken in the direction of the
-data, at the moment sense enable crosses half supply in any read. A read that
-returns a wrong word, a sense enable that rises before the word line, or a
-precharge that returns before data out has settled gives no figure.
+data, at the moment sense enable crosses half supply in any read.
+vcell_open_min_pct is the lowest supply of the addressed row, as a share of
+VDDH, while its word line is above half supply in any read, and
+vcell_at_wl_pct the lowest at the word line's rising half-supply crossing.
+A read that returns a wrong word, a sense enable that rises before the word
+line has fallen below half supply, or a precharge that returns before data
+out has settled gives no figure.
 
 Usage: access.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
 supply to $SIGNOFF_VDD.
@@ -33,7 +37,7 @@ VECTORS = PROBES + [f"dout{bit}" for bit in range(pattern.BITS)] + \
 # --------------------------------------------------------------------------
 def figures(time, waves, vdd, accesses):
     half, period = 0.5 * vdd, pattern.PERIOD_NS * 1e-9
-    delays, splits, previous = [], [], None
+    delays, splits, supplies, opening, previous = [], [], [], [], None
     for index, access in enumerate(accesses):
         if access.write:
             continue
@@ -53,8 +57,17 @@ def figures(time, waves, vdd, accesses):
         sense = crossing(time, waves["se"], half, True, edge, end)
         if word_line is None or sense is None:
             raise MeasureError(f"read of row {access.row} at {edge:g} s: no word line or sense enable")
-        if sense <= word_line:
-            raise MeasureError(f"read of row {access.row} at {edge:g} s: sense enable rose before the word line")
+        closed = crossing(time, waves[f"wl{access.row}"], half, False, word_line, end)
+        if closed is None:
+            raise MeasureError(f"read of row {access.row} at {edge:g} s: the word line never closed")
+        if sense <= closed:
+            raise MeasureError(f"read of row {access.row} at {edge:g} s: sense enable rose before the word line closed")
+
+        row_supply = waves[f"vcell{access.row}"]
+        inside = row_supply[(time > word_line) & (time < closed)]
+        ends = [level_at(time, row_supply, word_line), level_at(time, row_supply, closed)]
+        supplies.append(min(ends + list(inside)) / vdd)
+        opening.append(ends[0] / vdd)
 
         for bit in range(pattern.BITS):
             sign = 1 if (access.word >> bit) & 1 else -1
@@ -76,7 +89,8 @@ def figures(time, waves, vdd, accesses):
         previous = access.word
     if not delays:
         raise MeasureError("no read toggled a data-out bit")
-    return {"t_access_ns": max(delays) * 1e9, "split_mv": min(splits) * 1e3}
+    return {"t_access_ns": max(delays) * 1e9, "split_mv": min(splits) * 1e3,
+            "vcell_open_min_pct": min(supplies) * 100, "vcell_at_wl_pct": min(opening) * 100}
 
 
 def main(argv):

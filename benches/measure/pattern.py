@@ -86,11 +86,37 @@ def idle_leakage():
     return [Access(True, 0, CHECKER), Access(False, 0, CHECKER)]
 
 
+# Address walk
+# Each word holds the row number in both polarities, so that two rows' words
+# differ wherever their addresses do, and a swapped or stuck address bit
+# reads or writes a word that no other row holds.
+WALK_ORDER = (0, 1, 3, 7, 15, 14, 12, 8, 2, 5, 11, 6, 13, 10, 4, 9)
+
+
+def row_word(row):
+    """Word preloaded into a row before the walk."""
+    inverse = row ^ 0xF
+    return row | inverse << 4 | row << 8 | inverse << 12
+
+
+def walk_word(row):
+    """Word written to a row by the walk, unlike every preloaded word."""
+    inverse = row ^ 0xF
+    return inverse | inverse << 4 | row << 8 | row << 12
+
+
+def address_walk():
+    accesses = [Access(False, row, row_word(row)) for row in reversed(range(WORDS))]
+    accesses += [Access(True, row, walk_word(row)) for row in WALK_ORDER]
+    return accesses
+
+
 SEQUENCES = {"checkerboard": checkerboard, "edge_rows": edge_rows, "read_access": read_access,
-             "rw_power": rw_power, "idle_leakage": idle_leakage, "no_vddl": edge_rows}
+             "rw_power": rw_power, "idle_leakage": idle_leakage, "no_vddl": edge_rows,
+             "address_walk": address_walk}
 IDLE = {"idle_leakage"}   # clock stops after the accesses and rrdv_en falls at {tstate}
 HELD = {"no_vddl"}        # rrdv_en low throughout, every row held at VDDH
-KEPT_BENCHES = {"edge_rows", "no_vddl"}
+KEPT_BENCHES = {"edge_rows", "no_vddl", "address_walk"}
 
 # Rows left alone by edge_rows, preloaded and checked at the end
 KEPT_ROWS = range(1, WORDS - 1)
@@ -98,6 +124,13 @@ KEPT_ROWS = range(1, WORDS - 1)
 
 def kept_word(row):
     return checker_word(row)
+
+
+def kept_cells(bench):
+    """Rows whose cells a bench checks at the end, and the word that each must hold."""
+    if bench == "address_walk":
+        return range(WORDS), walk_word
+    return KEPT_ROWS, kept_word
 
 
 # --------------------------------------------------------------------------
@@ -183,33 +216,41 @@ def include(name):
 
 
 def order_measures(accesses):
-    """Delay from the addressed word line to sense enable in each read, both at half supply."""
-    lines = ["", "* sense enable after the word line"]
+    """Delay from the addressed word line's fall to sense enable's rise in each read, both at half supply."""
+    lines = ["", "* sense enable after the word line has closed"]
     for index, access in enumerate(accesses):
         if not access.write:
             start = rise_ns(index)
-            lines.append(f".meas tran order{index} trig v(xdut.wl{access.row}) val={{vdd/2}} td={start:g}n rise=1 "
+            lines.append(f".meas tran order{index} trig v(xdut.wl{access.row}) val={{vdd/2}} td={start:g}n fall=1 "
                          f"targ v(xdut.se) val={{vdd/2}} td={start:g}n rise=1")
     return lines
 
 
-def preload(rows, word_of):
-    """.ic lines that store word_of(row) in the given rows of the array."""
+def storage(cell, node):
+    """Name of a cell's storage node in the extracted array, which is flat, so that
+    xcell_r0_c0/q becomes xcell_r0_c0_q. The sign-off command rewrites dotted names
+    only for a drawn cell instanced at the deck's top level, not inside xdut."""
+    return f"{cell}_{node}"
+
+
+def preload(rows, word_of, array="xdut.xarray"):
+    """.ic lines that store word_of(row) in the given rows of the array instance."""
     lines = []
     for row in rows:
         for column in range(BITS):
             bit = (word_of(row) >> column) & 1
-            cell = f"xdut.xarray.xcell_r{row}_c{column}"
-            lines.append(f".ic v({cell}.q)={'{vddl}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vddl}'}")
+            cell = f"{array}.xcell_r{row}_c{column}"
+            lines.append(f".ic v({storage(cell, 'q')})={'{vddl}' if bit else '0'} "
+                         f"v({storage(cell, 'qb')})={'0' if bit else '{vddl}'}")
     return lines
 
 
 def kept_lines(rows):
     """Saves and end-of-run measures of the storage nodes of the given rows."""
-    nodes = [f"xdut.xarray.xcell_r{row}_c{column}" for row in rows for column in range(BITS)]
-    saves = [f".save v({cell}.q) v({cell}.qb)" for cell in nodes]
-    measures = [f".meas tran kept_r{row}_c{column}_{node} find v(xdut.xarray.xcell_r{row}_c{column}.{node}) at={{tstop-1n}}"
-                for row in rows for column in range(BITS) for node in ("q", "qb")]
+    cells = [(row, column, f"xdut.xarray.xcell_r{row}_c{column}") for row in rows for column in range(BITS)]
+    saves = [f".save v({storage(cell, 'q')}) v({storage(cell, 'qb')})" for _, _, cell in cells]
+    measures = [f".meas tran kept_r{row}_c{column}_{node} find v({storage(cell, node)}) at={{tstop-1n}}"
+                for row, column, cell in cells for node in ("q", "qb")]
     return saves + measures
 
 
@@ -220,6 +261,11 @@ def generated():
                                              "", "* end state", *kept_lines(KEPT_ROWS)]) + "\n"
     files["idle_leakage_preload.inc"] = "\n".join(["* idle_leakage_preload.inc  generated by benches/measure/pattern.py, do not edit",
                                                    "", *preload(range(WORDS), checker_word)]) + "\n"
+    files["address_walk_kept.inc"] = "\n".join(["* address_walk_kept.inc  generated by benches/measure/pattern.py, do not edit",
+                                                "", "* preload", *preload(range(WORDS), row_word),
+                                                "", "* end state", *kept_lines(range(WORDS))]) + "\n"
+    files["array_leakage_preload.inc"] = "\n".join(["* array_leakage_preload.inc  generated by benches/measure/pattern.py, do not edit",
+                                                    "", *preload(range(WORDS), checker_word, "xarray")]) + "\n"
     return files
 
 

@@ -2,8 +2,9 @@
 # ==========================================================================
 # power.py  Average supply power over whole clock cycles
 # ==========================================================================
-"""Figure of the rw_power bench: the mean of V x I into the macro at both
-supply pins, with sign, over whole cycles of alternating writes and reads.
+"""Figures of the rw_power bench: the mean of V x I into the macro at both
+supply pins, with sign, over whole cycles of alternating writes and reads,
+and the mean current that the macro returns into VDDL over the same cycles.
 The first SKIP_CYCLES cycles are left out so that power-up charge is not
 counted, and every read in the window must return its word.
 
@@ -29,7 +30,11 @@ def figures(time, waves, vdd, accesses):
         raise MeasureError("a read returned a wrong word")
     start = (pattern.rise_ns(SKIP_CYCLES) - 0.5 * pattern.PERIOD_NS) * 1e-9
     stop = (pattern.rise_ns(len(accesses)) - 0.5 * pattern.PERIOD_NS) * 1e-9
-    return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6}
+    # i(vvddl) flows into the source's positive node, which is the current that
+    # the macro pushes out of its VDDL pin. It is positive when the rows return
+    # their charge into VDDL, as they must in every access.
+    return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6,
+            "vddl_current_ua": mean(time, waves["i_vddl"], start, stop) * 1e6}
 
 
 def measure(folder):

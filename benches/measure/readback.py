@@ -3,8 +3,8 @@
 # readback.py  Read data and kept cells of the macro benches
 # ==========================================================================
 """Counts the data-out bits that match the expected words at each read, and
-for edge_rows and no_vddl the preloaded cells that still hold their word at
-the end.
+for the benches that check cells (edge_rows, no_vddl and address_walk) the
+cells that hold their expected word at the end.
 
 Usage: readback.py BENCH [RUN_FOLDER]. The folder defaults to $SIGNOFF_DIR,
 the supply to $SIGNOFF_VDD and the retention rail to $SIGNOFF_VDDL.
@@ -46,7 +46,7 @@ def kept_values(log, rows):
 
 
 def sense_order(log, accesses):
-    """Fails unless sense enable rose after the addressed word line in every read."""
+    """Fails unless sense enable rose after the addressed word line fell below half swing in every read."""
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
     found = dict(re.findall(r"(?m)^\s*order(\d+)\s*=\s*(\S+)", log.read_text()))
@@ -58,7 +58,7 @@ def sense_order(log, accesses):
         except (KeyError, ValueError):
             raise MeasureError(f"read {index}: no word-line to sense-enable delay was measured") from None
         if delay <= 0:
-            raise MeasureError(f"read {index}: sense enable rose {-delay * 1e9:.3g} ns before the word line")
+            raise MeasureError(f"read {index}: sense enable rose {-delay * 1e9:.3g} ns before the word line closed")
 
 
 # --------------------------------------------------------------------------
@@ -89,8 +89,9 @@ def measure(bench, folder):
     time, douts = load(folder / "readback.txt", [f"dout{bit}" for bit in range(pattern.BITS)])
     figures = {"bits_correct": bits_correct(time, douts, pattern.reads(accesses), vdd)}
     if bench in pattern.KEPT_BENCHES:
-        found = kept_values(folder / "run.log", pattern.KEPT_ROWS)
-        figures["bits_kept"] = bits_kept(found, pattern.KEPT_ROWS, pattern.kept_word, supply("SIGNOFF_VDDL"))
+        rows, word_of = pattern.kept_cells(bench)
+        found = kept_values(folder / "run.log", rows)
+        figures["bits_kept"] = bits_kept(found, rows, word_of, supply("SIGNOFF_VDDL"))
     return figures
 
 
