@@ -31,7 +31,7 @@ gds:
 # --------------------------------------------------------------------------
 # Main job: the macro writes and reads the checkerboard at typical
 # --------------------------------------------------------------------------
-macro: build
+macro: build gds
 	signoff sim signoff/ninrow.toml checkerboard edge_rows read_access --corner $(CORNER) --out build/macro -j $(JOBS)
 
 # --------------------------------------------------------------------------
@@ -51,7 +51,7 @@ BLOCK_RUNS := bitcell_k:$(FF):vdd=1.8 \
               no_vddl:$(TT) no_vddl:$(SS) \
               sa_offset:$(SS) sa_offset:$(FF)
 
-blocks:
+blocks: gds
 	@mkdir -p build/blocks
 	@for run in $(BLOCK_RUNS); do \
 	    IFS=: read -r bench corner at <<< "$$run"; \

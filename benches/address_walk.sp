@@ -9,11 +9,18 @@ Ninrow address walk with a word unique to each row
 .include stim/address_walk.inc
 .include stim/address_walk_kept.inc
 
+* The operating point with every cell preloaded spends minutes in the direct
+* Newton attempt before gmin stepping solves it, so it starts with gmin
+* stepping.
+.options noopiter
+
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xdut.se) v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 + v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
-.tran 0.5n {tstop} 0 250p
+* A 0.5 ns maximum step keeps the run near 11 minutes on the extracted array,
+* against about 15 minutes at 250 ps, with the sense-enable delays within 2 ps.
+.tran 0.5n {tstop} 0 500p
 
 * data out on the 0.5 ns grid only, to keep the file small
 .control

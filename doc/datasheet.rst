@@ -2,10 +2,13 @@
 Ninrow 16x16 RRDV SRAM macro datasheet
 ================================================================================
 
-This is the datasheet of the first cut. Every figure in it comes from the
-schematic with estimated wire loads, from the bench named beside it, run with
-``signoff sim`` at the corner given. No figure comes from an extracted layout
-or from the model, because neither exists yet.
+The array with its row switches is drawn and extracted, and every macro
+bench simulates its extracted netlist with the rest of the macro as
+schematic. The block tables of section 4 come from the schematic block
+benches named beside them, run with ``signoff sim`` at the corner given, and
+were recorded on the first cut before the word-line close detector and the
+extracted wiring were added, unless a table says otherwise. No figure comes
+from the model, which does not exist yet.
 
 1. Description
 ==============
@@ -58,8 +61,10 @@ raises ``vcell``. A replica row supply rises with it, and once it is above
 about 90% of VDDH the word-line enable opens the addressed word line and the
 replica word line together. The replica bit line, pulled down by two replica
 cells and loaded by the tap code, trips its detector near 0.4 VDDH. For a
-read this fires sense enable and closes the word line; for a write the word
-line closes after a further self-timed delay. The falling edge of ``clk``
+read this closes the word lines, and sense enable fires once the replica
+word line, which is driven and loaded like a row's, has fallen below half
+swing, so the sense amplifiers' kickback never reaches an open cell. For a
+write the word line closes after a further self-timed delay. The falling edge of ``clk``
 ends every access, returns the row to VDDL and turns the precharge back on.
 
 4. Electrical characteristics
@@ -144,6 +149,35 @@ The cell's leakage current at 1.8 V is 2.56 times that at 0.7 V at ff and
 1.04 uW at VDDL. The rest of the macro draws little in idle at ff, 125 C and
 1.8 V: a column 8.2 nW (``write_imbalance`` bench), and control, decoder and
 replica together 92 nW (``control_timing`` bench).
+
+
+4.6 Layout of the array
+-----------------------
+
+The array and its 16 header and footer pairs are drawn by
+``layout/ninrow_array.py`` and pass DRC (KLayout and Magic) and LVS in
+``signoff/ninrow_array.toml``. Each row has its own n-well strip tied to its
+``vcell`` line, and the wells of two rows stand 1.27 um apart. The figures
+below are from that configuration's extraction (capacitance only).
+
+=================================  ==================
+Item                               Value
+=================================  ==================
+Area with switches                 2896.6 um2
+Cell pitch                         2.64 x 3.75 um
+Bit-line wiring                    12.06 fF
+Word-line wiring                   14.8 fF
+``vcell`` line wiring              25.0 fF
+Idle power ratio of the array      6.55 (ff, 125 C, 1.8 V)
+=================================  ==================
+
+The idle power of the extracted array alone at ff, 125 C and 1.8 V is
+6.737 uW with every row at VDDH and 1.029 uW with every row at VDDL
+(``array_leakage`` bench), of which the switches take 0.29 and 0.91 nW.
+
+.. figure:: plots/ninrow_array_layout.png
+
+   Layout of the array, drawn from the GDS by ``layout/plot_layout.py``.
 
 5. Changes from the published scheme
 ====================================

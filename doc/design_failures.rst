@@ -277,3 +277,34 @@ the VDDL state (1.029 against 1.083 uW), because its window ended where
 ``vsel_n`` crossed half supply and so took in the displacement current of the
 switch gates. The state now ends where ``vsel_n0`` first moves 0.1% of VDDH,
 and a test covers it.
+
+26. All-rows decoder check read an unsettled select
+===================================================
+
+The first decoder bench dropped ``rrdv_en`` 0.7 ns before ``en`` rose. The
+0.42 um hold nfet takes about 1 ns to pull the 16 ``vsel_n`` lines low, so
+the all-rows figure read 0. ``rrdv_en`` only changes while ``ce`` is low, so
+the all-rows case is now a second transient that starts from its own
+operating point with ``rrdv_en`` low (``decoder`` bench).
+
+27. Address walk over its time budget
+=====================================
+
+The first address-walk run took 13.1 minutes on the schematic array and
+14.9 minutes on the extracted one. The operating point with 512 preloaded
+storage nodes alone took about 5 minutes. The deck now starts with gmin
+stepping (``.options noopiter``), which halves the operating point, and uses
+a 500 ps maximum step, which shortens the transient by about 28% with the
+sense-enable delays within 2 ps. It now takes 10.8 minutes at tt on the
+extracted array.
+
+28. Checkerboard past the run limit on the extracted array
+==========================================================
+
+The extracted array carries about 6,200 capacitors, many of them between
+neighbouring lines, and the macro benches run 2 to 2.5 times longer on it
+than on the schematic array (``read_access`` 5.0 to 10.5 minutes at tt). The
+64-access checkerboard then ran past the sign-off command's 30-minute limit
+for one run in the first clean-clone CI run and gave no figure. The bench
+now allows 75 minutes. Shortening the macro benches is still open, because
+the whole run takes about 240 CPU-minutes.

@@ -163,7 +163,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Project row ``write_flip_margin`` (at least 200 ps from the flip to
        the word line's fall, whole row written, codes 0 and 7, ss and fs
        cold, schematic with the extracted wiring). ``write_margin`` at fs
-       cold: 861 ps at code 0 and 988 ps at code 7.
+       cold, extracted wiring: 817 ps at code 0 and 988 ps at code 7.
    * - DR20
      - The tap cannot move the ``vcell`` level at which the word line opens.
      - medium

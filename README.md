@@ -11,9 +11,11 @@ III. The main figure is the idle leakage power at 125 C against the same array
 held at VDDH.
 
 Every circuit is a hand-written SPICE subcircuit on the SKY130 PDK, and every
-bench is a plain ngspice deck. The macro is in its first cut: it writes and
-reads on transistors at all five locked corners, and the array is not drawn
-yet.
+bench is a plain ngspice deck. The 16 x 16 array with its 16 row switches is
+drawn by one klayout.db script, signed off for DRC and LVS in its own
+configuration, and extracted, and every macro bench simulates the extracted
+array with the rest of the macro as schematic. The real-number model and the
+trim search are not built yet, so the tap code is fixed at 4 at the pins.
 
 ## 1. Block diagram
 
@@ -52,36 +54,57 @@ inside the macro.
 
 ## 2. Results
 
-Every figure below comes from the schematic with estimated wire loads, in one
-whole `signoff run signoff/ninrow.toml` on this machine (eight ngspice runs at
-once, one thread each), with the tap code fixed at 4 at the pins because the
-trim search is not built yet. None comes from an extracted layout or from the
-model, which do not exist yet. The limits are the specification's. The last
-column is the time of one run at typical in that sign-off run.
+Every figure below comes from one whole `signoff run signoff/ninrow.toml` in a
+fresh clone, run by `.ci/run` on this machine (eight ngspice runs at once,
+one thread each), with the tap code fixed at 4 at the pins because the trim
+search is not built yet. The column "Source" says whether the array in that
+run was the extracted layout or the schematic; in the extracted runs the
+rest of the macro is schematic, with the replica's wiring set from the
+extraction. No figure comes from the model, which does not exist yet. The
+limits are the specification's, and the rows marked "project" are the
+project's own. The last column is the wall time of one run at typical.
 
-| Figure (bench) | Value | Limit | Corners run | Time at tt |
-|---|---|---|---|---|
-| Checkerboard and inverse, bits correct (`checkerboard`) | 512 | at least 512 | tt | 11.8 min |
-| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | 3.5 min |
-| Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | at least 224 | all five | (same run) |
-| Read access time, clock to data out (`read_access`) | 1.69 ns tt, 2.85 ns ss, 2.31 ns fs, 1.49 ns ff, 1.51 ns sf | at most 6 ns | all five | 5.0 min |
-| Bit-line split at sense enable (`read_access`) | 1167 mV tt, 897 mV ss, 885 mV fs, 1436 mV ff, 1429 mV sf | at least 100 mV | all five | (same run) |
-| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.98 (7.77 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | 2.5 min |
-| Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV at 125 C, 269.1 mV at -40 C | at least 50 mV, stretch 80 | tt | 2 s a sample |
-| Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV at 125 C, 320.2 mV at -40 C | at least 100 mV | tt | 3 s a sample |
-| Power, alternating reads and writes at 50 MHz (`rw_power`) | 218.3 uW, missed | at most 200 uW | tt | 4.8 min |
+| Figure (bench) | Value | Limit | Corners | Source | Time |
+|---|---|---|---|---|---|
+| Checkerboard and inverse, bits correct (`checkerboard`) | not taken on the extracted array yet (512 on the schematic array) | at least 512 | tt | extracted | over 30 min |
+| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | extracted | 9.5 min |
+| Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | at least 224 | all five | extracted | (same run) |
+| Read access time, clock to data out (`read_access`) | 2.28 ns tt, 4.00 ns ss, 3.37 ns fs, 1.96 ns ff, 2.02 ns sf | at most 6 ns | all five | extracted | 10.5 min |
+| Bit-line split at sense enable (`read_access`) | 1075 mV tt, 834 mV ss, 813 mV fs, 1320 mV ff, 1325 mV sf | at least 100 mV | all five | extracted | (same run) |
+| Read row supply while its word line is open, project (`read_access`) | 97.5% tt, 97.7% ss, 97.9% fs, 97.5% ff, 97.2% sf | at least 90% | all five | extracted | (same run) |
+| Read row supply at the word line's rise, project (`read_access`) | 99.4% tt, 100.1% ss, 100.1% fs, 100.5% ff, 99.0% sf | at least 95% | all five | extracted | (same run) |
+| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.98 (7.77 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 8.6 min |
+| Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 (6.74 uW against 1.03 uW) | at least 3 | ff, 125 C, 1.8 V | extracted | 1.5 min |
+| Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV | at least 50 mV, stretch 80 | tt, -40 and 125 C | schematic | 1 s a sample |
+| Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV | at least 100 mV | tt, -40 and 125 C | schematic | 2 s a sample |
+| Power, alternating reads and writes at 50 MHz (`rw_power`) | 242.8 uW, missed | at most 200 uW | tt | extracted | 12.9 min |
+| Average current returned into VDDL (`rw_power`) | 7.72 uA | none | tt | extracted | (same run) |
+| Decoder, addresses selecting exactly their row, project (`decoder`) | 16 at every corner | 16 | all five | schematic | 1 min |
+| Unique words read in reverse order and written in a walk order, project (`address_walk`) | 256 and 256 | 256 and 256 | tt | extracted | 15.9 min |
+| Write flip to word-line close, project (`write_margin`) | 817 ps fs and 1060 ps ss at code 0, 988 ps fs and 1346 ps ss at code 7 | at least 200 ps | ss and fs cold, codes 0 and 7 | schematic, extracted wiring | 1.5 min |
+| Reference mode without VDDL, project (`no_vddl`) | 64 and 224 at tt and ss | 64 and 224 bits | tt, ss | extracted | 8.4 min |
+| Power-up, each supply first, project (`power_up`) | peak 0.169 mA on VDDH and 0.039 mA on VDDL, idle rows at 700 mV, row 5 read correctly, either order | peak below 10 mA, idle rows at most 800 mV | tt | extracted | 18 min |
+| Sense-amplifier offset sigma, 50 samples, project (`sa_offset`) | 7.3 mV ss, 16.3 mV ff, missed at ff | at most 8.33 mV | ss cold, ff hot | schematic | 17 s a sample |
 
-The whole sign-off run took 12 minutes of wall time on eight cores, of which
-the checkerboard alone is the longest run. It ends in SIGNOFF OPEN: every
-failure is listed in `signoff/pending`. The read-power row is missed after two
-recorded attempts, and the parts that are not built yet (drawn and extracted
-array, model, trim logic and flow, the rest of the datasheet, and the planted
-faults of the layout, the logic and the model) are listed there too. The
-planted cell-sizing fault (`tests/faults/`) makes the read-noise-margin row
-fail, as it must. Block figures (precharge level, sense-amplifier decision
-time, switch timing, replica trip, control timing) are in the datasheet
-(`doc/datasheet.rst`), and the design review with its tests is in
-`doc/design_review.rst`.
+The drawn array's own configuration, `signoff run signoff/ninrow_array.toml`,
+passes DRC in KLayout and Magic and LVS, meets its row and catches its
+planted layout fault, and ends in SIGNOFF PASS. The macro's configuration
+ends in SIGNOFF OPEN: the access-power row and the sense-amplifier offset at
+ff are missed, and the model, the trim logic and its flow, and the other open
+parts are listed in `signoff/pending`. The planted faults (cell sizes
+swapped, two predecoder lines swapped, one row's pull-up source strap left
+out of the layout) each fail their row.
+
+That clean-clone run of `.ci/run` took 43 minutes of wall time and 236
+minutes of CPU time (user and system) on eight cores, and ended in SIGNOFF
+FAIL, because the checkerboard on the extracted array ran past the sign-off
+command's 30-minute limit for one run and gave no figure. The checkerboard
+bench now allows 75 minutes. The CPU time is over the 180 minutes that a
+two-core CI machine can take within its 120-minute limit, so the run must be
+shortened before the project moves to such a machine. Block figures are in the
+datasheet (`doc/datasheet.rst`), the design review with its tests in
+`doc/design_review.rst`, and the design failures in
+`doc/design_failures.rst`.
 
 ## 3. Getting started
 
@@ -93,8 +116,8 @@ make macro     # the macro writes and reads the checkerboard at typical, and pri
 .ci/run        # installs what the tests need, builds, runs every test and the whole sign-off
 ```
 
-`make macro` runs the checkerboard, edge-rows and read-access benches at
-typical, in parallel (about 12 minutes). `.ci/run` calls
+`make macro` draws the array and runs the checkerboard, edge-rows and
+read-access benches at typical on its extraction, in parallel. `.ci/run` calls
 `make test`, which regenerates the generated files and checks that they match
 the committed ones, runs the measurement tests with pytest, runs
 `signoff run` on every configuration in `signoff/`, and prints
@@ -126,6 +149,7 @@ The folders follow the blocks.
 | `benches/` | ngspice decks; `macro.inc` and `dut.inc` hold the solver, supplies, macro and loads of the macro benches |
 | `benches/stim/` | stimulus and preloads, generated by `benches/measure/pattern.py` |
 | `benches/measure/` | measurement scripts that the benches run after ngspice |
-| `signoff/` | `ninrow.toml`, the locked limits copy `ninrow.limits.toml`, and `pending` |
+| `layout/` | `ninrow_array.py`, which draws the array and its switches (`make gds`), and `plot_layout.py` |
+| `signoff/` | `ninrow.toml` and `ninrow_array.toml`, the locked limits copies, and `pending` |
 | `tests/` | tests of the measurements, and `faults/` with the planted faults |
-| `doc/` | datasheet, design review table, design failure notes |
+| `doc/` | datasheet, design review table, design failure notes, and `plots/` |
