@@ -66,7 +66,7 @@ project's own. The last column is the wall time of one run at typical.
 
 | Figure (bench) | Value | Limit | Corners | Source | Time |
 |---|---|---|---|---|---|
-| Checkerboard and inverse, bits correct (`checkerboard`) | not taken on the extracted array yet (512 on the schematic array) | at least 512 | tt | extracted | over 30 min |
+| Checkerboard and inverse, bits correct (`checkerboard`) | 512, from `signoff sim` of this bench alone on the same circuit, since it gave no figure in the CI run | at least 512 | tt | extracted | 18 min alone, over 30 min beside seven other runs |
 | Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | extracted | 9.5 min |
 | Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | at least 224 | all five | extracted | (same run) |
 | Read access time, clock to data out (`read_access`) | 2.28 ns tt, 4.00 ns ss, 3.37 ns fs, 1.96 ns ff, 2.02 ns sf | at most 6 ns | all five | extracted | 10.5 min |
