@@ -136,7 +136,8 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows or parts
 are open it ends in SIGNOFF OPEN, which lists every failure that stands in
 `signoff/pending`.
 
-It also needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT` (default
+It also needs ngspice 45, the KLayout Python module (`$PYTHON_EXE`) that
+draws the array, and the SKY130 PDK under `$PDK_ROOT` (default
 `/opt/pdk`), and Python 3 with NumPy and pytest, which `.ci/run` installs.
 
 ## 5. Project layout
