@@ -176,9 +176,10 @@ xdoneip rdone   rdone_n vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 a
 xdonein rdone   rdone_n vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
 * word-line close detector
-* wloff rises only once rwl, which falls with the addressed word line, is
-* below half swing. Sense enable waits for it, so the sense amplifiers'
-* kickback never reaches an open cell.
+* wloff rises once rwl, which falls with the addressed word line, passes
+* the trip near half swing. The NAND4 and driver after it put sense enable
+* 0.2 to 0.5 ns after the word line is below half swing, so the sense
+* amplifiers' kickback never reaches an open cell.
 xoffp   wloff   rwl     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ on in idle, trip near half
 xoffn   wloff   rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one NAND4 input
 
