@@ -9,7 +9,7 @@ CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gds macro test unit signoff pending blocks clean
+.PHONY: all build gds macro test unit signoff pending blocks crossings clean
 
 all: build gds
 
@@ -61,6 +61,35 @@ blocks: gds
 	        > $$out.txt 2>&1 || echo "   run failed, see $$out.txt"; \
 	    grep -E "^$$bench " $$out.txt | head -1; \
 	done
+
+# --------------------------------------------------------------------------
+# Block benches at the crossing corners, recorded
+# --------------------------------------------------------------------------
+# The crossing corners are those of their own configuration, outside
+# signoff/, so that CI never runs them. --samples 0 runs hold_snm once on
+# the nominal cell, without its mismatch rows.
+CROSSINGS_CONFIG  := benches/crossings.toml
+CROSSINGS_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CROSSINGS_CONFIG))
+CROSSINGS_BENCHES := bitcell_k hold_snm vcell_switch precharge_level write_imbalance \
+                     sa_decision replica_trip control_timing decoder
+CROSSINGS_RECORD  := doc/crossings.rst
+
+crossings: gds
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@git describe --always --dirty > build/crossings/tree.txt 2>/dev/null || echo unknown > build/crossings/tree.txt
+	@for bench in $(CROSSINGS_BENCHES); do \
+	    for corner in $(CROSSINGS_CORNERS); do \
+	        out=build/crossings/$$bench.$$corner; \
+	        echo "== $$bench $$corner"; \
+	        start=$$SECONDS; \
+	        signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 --out $$out -j 1 \
+	            > $$out.txt 2>&1; \
+	        echo "crossings: exit $$? after $$((SECONDS - start)) s" >> $$out.txt; \
+	        tail -n 1 $$out.txt; \
+	    done; \
+	done
+	$(PYTHON) benches/measure/crossings.py $(CROSSINGS_CONFIG) build/crossings $(CROSSINGS_RECORD)
 
 # --------------------------------------------------------------------------
 # Tests

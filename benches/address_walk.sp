@@ -3,7 +3,7 @@ Ninrow address walk with a word unique to each row
 * address_walk.sp  Unique rows read by address, rewritten in a walk
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include macro.inc
 .include stim/address_walk.inc

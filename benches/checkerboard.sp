@@ -3,7 +3,7 @@ Ninrow checkerboard and inverse on all 16 rows
 * checkerboard.sp  Checkerboard and inverse, all rows
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include macro.inc
 .include stim/checkerboard.inc

@@ -135,21 +135,5 @@ if ew gt 0 and er gt 0
   echo energy_pj_read = $&erp
 end
 
-* idle with clk and ce low from 60 ns, two windows within 2%
-tran 1n 2.06u 0 2n
-let pi = v(vddc)*i(vvddc)*(-1)
-let p1 = -1
-let p2 = -1
-meas tran p1 avg pi from=1.06u to=1.56u
-meas tran p2 avg pi from=1.56u to=2.06u
-if p1 gt 0 and p2 gt 0
-  let spread = abs(p2 - p1)/p2
-  if spread lt 0.02
-    let nw = p2*1e9
-    echo idle_power_nw = $&nw
-  else
-    echo idle power not settled
-  end
-end
 .endc
 .end

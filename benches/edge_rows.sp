@@ -3,7 +3,7 @@ Ninrow edge rows 0 and 15 with the others kept
 * edge_rows.sp  Rows 0 and 15 written and read, others kept
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include macro.inc
 .include stim/edge_rows.inc

@@ -3,7 +3,7 @@ Ninrow idle leakage power with rows at VDDL and at VDDH
 * idle_leakage.sp  Idle power, rows at VDDL then at VDDH
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include macro.inc
 * Floating bit lines take tens of microseconds to settle at ff and 125 C.

@@ -3,7 +3,7 @@ Ninrow rows 0 and 15 with rrdv_en low and no VDDL
 * no_vddl.sp  Edge rows with every row at VDDH, VDDL absent
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include stim/no_vddl.inc
 .include stim/edge_rows_kept.inc

@@ -106,7 +106,7 @@ rdin15 din15_src din15 500
 + v(xdut.vcell14) v(xdut.vcell15)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 1n {t_stop} 0 250p
+.tran 1n {t_stop} 0 500p
 
 .control
 run

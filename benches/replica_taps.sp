@@ -22,10 +22,12 @@ vhalf half 0 {vdd/2}
 * --------------------------------------------------------------------------
 * One access every 20 ns. The first access is a warm-up at code 0 and code k
 * is applied in access k + 1. In each cycle pre is low from 10 ns, en is high
-* from 10.5 ns to 19.5 ns and wle from 11.5 ns to 14 ns.
+* from 10.5 ns to 19.45 ns and wle from 11.5 ns to 14 ns. The transient
+* stopped on a time step too small at the fall of en in the code-6 access
+* when en fell exactly at 19.5 ns, so en falls 50 ps earlier.
 .param tr=150p
 vpre pre_src 0 pulse({vdd} 0 10n {tr} {tr} 9.7n 20n)
-ven  en_src  0 pulse(0 {vdd} 10.5n {tr} {tr} 8.85n 20n)
+ven  en_src  0 pulse(0 {vdd} 10.5n {tr} {tr} 8.8n 20n)
 vwle wle_src 0 pulse(0 {vdd} 11.5n {tr} {tr} 2.35n 20n)
 vt0  t0_src  0 pulse(0 {vdd} 40.5n {tr} {tr} 19.85n 40n)
 vt1  t1_src  0 pulse(0 {vdd} 60.5n {tr} {tr} 39.85n 80n)

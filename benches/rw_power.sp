@@ -3,7 +3,7 @@ Ninrow supply power for alternating writes and reads
 * rw_power.sp  Average power, alternating writes and reads
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7
+.param vdd=1.8 vddl=0.7 tapcode=4
 .include ../spice/ninrow.sp
 .include macro.inc
 .include stim/rw_power.inc

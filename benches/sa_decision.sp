@@ -5,7 +5,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ninrow_column.sp
 .include ../spice/ninrow_bitcell.sp
-.param vdd=1.8 vddl=0.7 cbl_wire=3.2f float_level=0.9
+.param vdd=1.8 vddl=0.7 cbl_wire=12.1f float_level=0.9
 
 * --------------------------------------------------------------------------
 * Supplies
@@ -27,7 +27,7 @@ vpre   pre_src  0    pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0)
 rpre   pre_src  pre  500
 xcolpre bl_pre blb_pre pre low low low dout_pre vddh vss ninrow_column
 cdpre   dout_pre vss 15f
-* estimated wire load, 16 cells at 0.20 fF
+* extracted bit-line wiring
 cwpre0  bl_pre   vss {cbl_wire}
 cwpre1  blb_pre  vss {cbl_wire}
 xc00 bl_pre blb_pre vss vddl_cell vss ninrow_bitcell
@@ -198,34 +198,41 @@ if (t_d1 < 1e98) & (t_q1 < 1e98) & (t_d1 > t_q1) & (t_d1 < 12e-9)
 end
 
 * floating lines
-* The overdrive is taken at the lowest point of the high line while sense
-* enable is high, against the pair's threshold once the tail has fallen. The
-* split is the least between the lines until q decides.
+* The overdrive is that of xin0 at the lowest point of the high line after
+* se rises: its gate-source voltage less its own threshold, both at that
+* instant. The point is found as the last fall through 0.1 mV above the
+* minimum. The split is the least between the lines until q decides.
 alterparam float_level = $input_level
 reset
 tran 5p 6n 0 20p
 let vdd_h = 1e99
 let t_se = 1e99
 let t_q = 1e99
-let t_eval = 1e99
+let t_low = 1e99
+let vgs_low = 1e99
+let vth_low = 1e99
 let high_min = 1e99
 let split_min = 1e99
-let vth_in = 1e99
 meas tran vdd_h find v(vddh) at=0.5n
 let half = vdd_h/2
 meas tran t_se when v(sef)=$&half rise=1
 meas tran t_q  when v(xcolf.q)=$&half rise=1
-meas tran t_eval when v(xcolf.xsa.tail)=0.05 fall=1
 meas tran high_min min v(blf) from=$&t_se to=5.9n
+let near_min = high_min + 1e-4
+meas tran t_low when v(blf)=$&near_min fall=last
 let split_f = v(blf) - v(blbf)
 meas tran split_min min split_f from=$&t_se to=$&t_q
-meas tran vth_in find @m.xcolf.xsa.xin0.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&t_eval
-if (high_min lt 1e98) & (vth_in lt 1e98)
+let gate_source = v(blf) - v(xcolf.xsa.tail)
+meas tran vgs_low find gate_source at=$&t_low
+meas tran vth_low find @m.xcolf.xsa.xin0.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&t_low
+if (high_min lt 1e98) & (vgs_low lt 1e98) & (vth_low lt 1e98)
   let drop = 1000*($input_level - high_min)
-  let overdrive = 1000*(high_min - vth_in)
+  let overdrive = 1000*(vgs_low - vth_low)
+  let t_low_ps = (t_low - t_se)*1e12
   echo "kick_high_min_v = $&high_min"
   echo "kick_drop_mv = $&drop"
-  echo "kick_vth_v = $&vth_in"
+  echo "kick_low_after_ps = $&t_low_ps"
+  echo "kick_vth_v = $&vth_low"
   echo "kick_overdrive_mv = $&overdrive"
 end
 if (t_q lt 1e98) & (t_q gt t_se) & (t_q lt 5.9e-9)

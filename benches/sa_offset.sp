@@ -5,7 +5,7 @@ Ninrow sense amplifier input offset at the precharge level
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ninrow_column.sp
 .include ../spice/ninrow_bitcell.sp
-.param vdd=1.8 vddl=0.7 cbl_wire=3.2f q_held=0
+.param vdd=1.8 vddl=0.7 cbl_wire=12.1f q_held=0 pre_on=1n
 
 * --------------------------------------------------------------------------
 * Supplies
@@ -21,7 +21,9 @@ rlow   low_src  low  500
 * --------------------------------------------------------------------------
 * Precharge reference column
 * --------------------------------------------------------------------------
-vpre    pre_src  0    pwl(0 0 1n 0 1.15n {vdd} 11n {vdd} 11.15n 0)
+* The first run takes the precharge level from this column. The trials then
+* move its precharge pulse out of the window, so that it stays quiet.
+vpre    pre_src  0    pwl(0 0 {pre_on} 0 {pre_on+0.15n} {vdd} {pre_on+10n} {vdd} {pre_on+10.15n} 0)
 rpre    pre_src  pre  500
 xcolpre bl_pre blb_pre pre low low low dout_pre vddh vss ninrow_column
 cdpre   dout_pre vss 15f
@@ -73,7 +75,7 @@ rblb    blb_src  blb  500
 cwbl    bl       vss  {cbl_wire}
 cwblb   blb      vss  {cbl_wire}
 
-vse     se_src   0    pwl(0 0 1n 0 1.15n {vdd})
+vse     se_src   0    pwl(0 0 0.3n 0 0.45n {vdd})
 rse     se_src   se   500
 xcol    bl blb low low se low dout vddh vss ninrow_column
 cdout   dout     vss  15f
@@ -95,7 +97,7 @@ tran 5p 12n 0 20p
 let vdd_h = 1e99
 let t_off = 1e99
 let level = 1e99
-meas tran vdd_h find v(vddh) at=0.5n
+meas tran vdd_h find v(vddh) at=0.2n
 let half = vdd_h/2
 meas tran t_off when v(pre)=$&half fall=1
 meas tran level find v(bl_pre) at=$&t_off
@@ -107,27 +109,28 @@ set input_level = $&level
 set vdd_half = $&half
 
 * trip point after each held output
-* The output latch loads out_n and out_p unequally while it holds a word, so
-* the trip point depends on the previous decision. It is found once after a
-* held 0 and once after a held 1, and the offset is their mean. The search
-* spans +-200 mV in 13 halvings, a final step of 0.05 mV, because at ff and
-* 125 C the trip points reach 75 mV. Both bounds must decide their own way,
-* else no figure.
+* The trip point is found once after a held 0 and once after a held 1. The
+* offset is their mean and the hysteresis half their difference. The search
+* spans +-128 mV in 11 halvings and reports the middle of the last 0.125 mV
+* interval. Both bounds must decide their own way, else the held state gives
+* no figure. Sense enable rises at 0.3 ns and q is read
+* 1.2 ns later, which is many regeneration time constants at every corner.
 set found = 0
 foreach held 0 1
   alterparam q_held = $held
+  alterparam pre_on = 1u
   reset
-  set low_mv = -200
-  set high_mv = 200
+  set low_mv = -128
+  set high_mv = 128
   set bounds_ok = 1
-  foreach bound_mv -200 200
+  foreach bound_mv -128 128
     let upper = $input_level + 0.0005*$bound_mv
     let lower = $input_level - 0.0005*$bound_mv
     alter vbl dc = $&upper
     alter vblb dc = $&lower
-    tran 5p 4n 0 20p
+    tran 5p 1.6n 0 20p
     let q_end = 1e99
-    meas tran q_end find v(xcol.q) at=3.9n
+    meas tran q_end find v(xcol.q) at=1.5n
     if (q_end gt 1e98) | ((q_end gt $vdd_half) ne ($bound_mv gt 0))
       set bounds_ok = 0
     end
@@ -135,16 +138,16 @@ foreach held 0 1
 
   * bisection, where a 1 means bl won and moves the upper bound down
   set decided = 0
-  repeat 13
+  repeat 11
     let middle_mv = ($low_mv + $high_mv)/2
     set middle_mv = $&middle_mv
     let upper = $input_level + 0.0005*middle_mv
     let lower = $input_level - 0.0005*middle_mv
     alter vbl dc = $&upper
     alter vblb dc = $&lower
-    tran 5p 4n 0 20p
+    tran 5p 1.6n 0 20p
     let q_end = 1e99
-    meas tran q_end find v(xcol.q) at=3.9n
+    meas tran q_end find v(xcol.q) at=1.5n
     if q_end lt 1e98
       if q_end gt $vdd_half
         set high_mv = $middle_mv
@@ -156,7 +159,7 @@ foreach held 0 1
     end
   end
 
-  if ($bounds_ok eq 1) & ($decided eq 13)
+  if ($bounds_ok eq 1) & ($decided eq 11)
     let trip = ($low_mv + $high_mv)/2
     if $held eq 0
       set trip_held_0 = $&trip
@@ -171,7 +174,7 @@ end
 echo "input_level_v = $input_level"
 if $found eq 2
   let offset = ($trip_held_0 + $trip_held_1)/2
-  let hysteresis = ($trip_held_0 - $trip_held_1)/2
+  let hysteresis = abs($trip_held_0 - $trip_held_1)/2
   echo "trip_after_0_mv = $trip_held_0"
   echo "trip_after_1_mv = $trip_held_1"
   echo "offset_mv = $&offset"

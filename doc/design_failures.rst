@@ -160,7 +160,7 @@ them.
 17. Read and write power over the limit
 =======================================
 
-This failure is open. Alternating writes and reads at 50 MHz take 227.8 uW at
+This failure is open after three attempts. Alternating writes and reads at 50 MHz take 227.8 uW at
 tt in the first cut against the specification's 200 uW (``rw_power`` bench).
 A run with an ammeter in each block's VDDH feed, outside the product, showed
 per write and read pair 4.1 pJ in the 16 columns, 2.7 pJ in control, 1.2 pJ
@@ -182,9 +182,29 @@ sense enable (see note 7). Two attempts were made.
   and the input overdrive after a 100 mV split from 171 to 118 mV, so that
   part was not kept.
 
-The row stays in ``signoff/pending`` with 218.3 uW. The next attempt must
-shorten the read bit-line swing and cut the sense amplifier's internal
-node charge.
+With the extracted array the bench gave 242.8 uW, because each bit line
+carries 12 fF of wiring instead of the 3.2 fF first estimated.
+
+* Attempt 3: a split of the energy with a separate supply for each block
+  showed that the write drivers stayed on until the falling clock edge and
+  fought the precharge's return, about 1 pJ a pair. The write driver enable
+  now also falls once the word line has closed (``fired`` and ``wloff``,
+  which sense enable already relies on), the write driver's logic and the
+  output buffer are smaller, the replica word line is a half-scale copy of a
+  row's (half the driver, half the pass gates and half the wiring, so its
+  edges stay those of a row), and the tap unit is the kit's smallest MIM
+  capacitor. This gave 209.7 uW (``rw_power``, tt, extracted array). The
+  split per pair fell from 4.65 to 3.48 pJ in the columns, from 2.53 to
+  2.41 pJ in control and from 1.54 to 1.34 pJ in the replica.
+
+Closing the read word line earlier cannot shorten the read swing, because
+the bit line reaches about 0 V within 0.3 ns of the word line's half swing
+while the self-timed close takes about nine gates. Gating the data latches'
+clock by ``we`` races with ``din``, which changes at the same edge, and saved
+nothing. The kickback compensation and the new output latch of the sense
+amplifier (sections 20 and 21) then raised the power to 227.6 uW, mostly
+through the compensation devices' gate load on every bit line. The row
+stays in ``signoff/pending`` after three attempts.
 
 18. Sense enable while the word line was open
 =============================================
@@ -217,31 +237,52 @@ against the 4.8, 4.8 and 3.2 fF first estimated). The row's supply is at
 20. Sense-amplifier offset at the fast hot corner
 =================================================
 
-This failure is open. The fixed-seed offset run of the sense amplifier gives
-7.38 mV sigma at ss, -40 C, 1.62 V but 16.4 mV at ff, 125 C, 1.98 V, against
-8.33 mV (six sigma of 50 mV). At ff the bit lines precharge to about 1.55 V,
-so the input pair has about 1.1 V of overdrive and little gain, and the
-mismatch of the latch devices dominates. The same run showed that the NAND
-output latch loads the two outputs unequally while it holds a word, so the
-trip point moves by 6.3 mV at ss and 34.8 mV at ff with the previous output.
-Two minimum inverters between the amplifier and the latch removed the shift
-in a trial run, at 100 ps more decision time, and are not in the circuit yet.
+This failure is open. The fixed-seed offset run of the first sense amplifier
+gave 7.38 mV sigma at ss, -40 C, 1.62 V but 16.4 mV at ff, 125 C, 1.98 V,
+against 8.33 mV (six sigma of 50 mV). At ff the bit lines precharge to about
+1.52 V, so the input pair has little gain. Shifting one device's threshold
+by 10 mV at a time moved the input-referred trip point by 10 mV for a pair
+device and by 5.3 to 5.9 mV for a latch nfet at ff (1.25 mV at ss), and
+hardly at all for the latch and reset pfets. The kit gives the 1.0/0.15
+latch nfets 20.4 mV of threshold sigma, so they dominate at ff.
+
+The same run showed that the NAND output latch loaded the two amplifier
+outputs unequally while it held a word, so the trip point moved by 6.3 mV at
+ss and 34.8 mV at ff with the previous output.
+
+* Attempt 2: an inverter on each amplifier output drives an nfet-set
+  cross-coupled output latch, and the latch nfets grew to 1.5/0.2. The
+  trip point no longer depends on the previous output (at most 0.13 mV),
+  and the offset is 8.12 mV at ss (met) and 13.2 mV at ff (missed), over 50
+  fixed-seed samples (``sa_offset``, schematic). A first version with a NOR
+  latch took 597 ps to decide at ss, against the 600 ps stage budget.
+* Attempt 3: latch nfets of 3/0.3 gave about 7.3 mV at ff over 16 trial
+  samples, but the extra gate charge on the amplifier outputs costs 0.57 to
+  0.82 pJ a write and read pair over the 16 columns, while the access power
+  is already over its limit. It was not kept. A 4.4/0.4 pair and longer
+  latch nfets raised the latch's share of the offset instead.
+
 Reads are not at risk today, because the split at sense enable is above
-885 mV at every corner.
+800 mV at every corner.
 
 21. Kickback on floating bit lines
 ==================================
 
-This failure is open. Since sense enable waits for the word line to close,
-the bit lines float when the amplifier fires, and the tail and drain edges
-couple through the input pair's gates onto them. On a line of 16 cells and
-the estimated wiring the high line falls by 232 mV at ss and 222 mV at fs,
--40 C, which leaves 63 and 49 mV of overdrive against the 150 mV rule, and
-the decision takes 765 and 726 ps instead of 417 and 377 ps
-(``sa_decision``). Cutting the inputs off the lines made it worse, because
-the inputs then fell to 0.50 V. A compensating nfet_01v8_lvt of 1.55/0.4 on
-each line, with its channel on ``se``, gave 201 and 182 mV in a trial run and
-is not in the circuit yet.
+Since sense enable waits for the word line to close, the bit lines float when
+the amplifier fires, and the tail and drain edges couple through the input
+pair's gates onto them. On a line of 16 cells and the estimated wiring the
+high line fell by 232 mV at ss and 222 mV at fs, -40 C, which left 63 and
+49 mV of overdrive against the 150 mV rule, and the decision took 765 and
+726 ps instead of 417 and 377 ps (``sa_decision``). Cutting the inputs off
+the lines made it worse, because the inputs then fell to 0.50 V, and a weaker
+tail changed nothing, because the lowest point is the settled state that
+charge conservation sets. An nfet_01v8_lvt of 1.0/0.4 on each line, gate on
+the line and channel on ``se``, now gives back part of the charge as sense
+enable rises. With the extracted 12.1 fF of wiring the overdrive at the high
+line's lowest point is 194 mV at ss and 175 mV at fs, and the decision on the
+floating line takes 536 and 474 ps (``sa_decision``, schematic). The
+overdrive is now taken exactly at that point, from the pair device's own
+threshold and source voltage.
 
 22. Diagonal poly spacing in the cell
 =====================================
@@ -308,3 +349,25 @@ than on the schematic array (``read_access`` 5.0 to 10.5 minutes at tt). The
 for one run in the first clean-clone CI run and gave no figure. The bench
 now allows 75 minutes. Shortening the macro benches is still open, because
 the whole run takes about 240 CPU-minutes.
+
+29. Operating point slowed by the preloads
+==========================================
+
+The edge-rows bench took 6.8 minutes at tt on the extracted array, and 3.9
+of them went into its operating point. The bench preloads 224 cells with
+``.ic`` on both storage nodes. On every operating-point iteration ngspice
+clears the matrix row of each ``.ic`` node by looking up every node of the
+circuit in that row, so one iteration took about 1 s against 16 ms without
+the preloads. Nodesets instead of initial conditions were as slow and left
+the cells at their metastable point. The preloads now set ``q`` alone and
+let the cell's own inverter set ``qb``. That halves the nodes and the
+iterations, and the same operating point takes 67 s. Every macro bench
+with preloads (edge rows, address walk, reference mode, idle leakage and the
+array's own leakage bench) gains the same.
+
+The read-access bench also ran with a 20 ps maximum step over 140 ns of idle
+and access. A 100 ps step shortens it from 7.1 to 2.7 minutes at tt and
+moves the access time by 7 ps, the split by 5 mV and the supply shares by
+0.2 points. The power-up deck's step went from 250 to 500 ps, which
+shortens it from 14.7 to 8.6 minutes with the supply current peak within
+0.3%. A 1 ns step was tried and read the peak 22% low, so it was not kept.

@@ -83,12 +83,22 @@ xpredn  pre     pre_c vss     vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=
 * --------------------------------------------------------------------------
 * Write enable
 * --------------------------------------------------------------------------
-xwenap0 wen_n   en    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up on in idle
-xwenap1 wen_n   we_l  vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwenan0 wen_n   en    wena_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwenan1 wena_s0 we_l  vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwenbp  wen     wen_n vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ 16 write drivers, about 70 fF
-xwenbn  wen     wen_n vss     vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* The drivers let go once the word line has closed (fired and wloff), long
+* before the falling clock edge turns the precharge back on. Held to the
+* clock edge, they fought the loads and the equaliser for about 1 pJ a write.
+xwdnp0  wdone_n fired   vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ not timed
+xwdnp1  wdone_n wloff   vddh    vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwdnn0  wdone_n fired   wdn_s0  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwdnn1  wdn_s0  wloff   vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xwenap0 wen_n   en      vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up on in idle
+xwenap1 wen_n   we_l    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwenap2 wen_n   wdone_n vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ release edge
+xwenan0 wen_n   en      wena_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ three in series
+xwenan1 wena_s0 we_l    wena_s1 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwenan2 wena_s1 wdone_n vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwenbp  wen     wen_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ 16 write drivers, about 70 fF
+xwenbn  wen     wen_n   vss     vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * --------------------------------------------------------------------------
 * Replica done latch

@@ -66,24 +66,23 @@ xokdn  vok   ok_n      vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0
 * --------------------------------------------------------------------------
 * Replica word line
 * --------------------------------------------------------------------------
-xrwnp0 rwl_n  wle   vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ copy of word-line NAND3
-xrwnp1 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrwnp2 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrwnn0 rwl_n  wle   rwn_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwnn1 rwn_s0 vddh  rwn_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwnn2 rwn_s1 vddh  vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwdp  rwl    rwl_n vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ copy of word-line driver
-xrwdn  rwl    rwl_n vss    vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+* A half-scale copy of a row's word line: half the NAND3 and driver, half the
+* pass gates and half the wiring, so rwl keeps the row's edges at half the
+* charge.
+xrwnp0 rwl_n  wle   vddh   vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ half a word-line NAND3
+xrwnp1 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrwnp2 rwl_n  vddh  vddh   vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrwnn0 rwl_n  wle   rwn_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrwnn1 rwn_s0 vddh  rwn_s1 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrwnn2 rwn_s1 vddh  vss    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrwdp  rwl    rwl_n vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ half a word-line driver
+xrwdn  rwl    rwl_n vss    vss  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
-* word-line load of a row (4 pass gates in the two active cells, 28 here)
+* half a row's word-line load (4 pass gates in the two active cells, 12 here)
 xrwload0 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ gate of 4 pass gates
 xrwload1 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xrwload2 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwload3 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwload4 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwload5 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xrwload6 vss rwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-crwl rwl vss 14.8f  $ wiring of an extracted word line
+crwl rwl vss 7.4f  $ half the wiring of an extracted word line
 
 * --------------------------------------------------------------------------
 * Replica column
@@ -120,7 +119,8 @@ xprep1 rblb  pre_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436
 * --------------------------------------------------------------------------
 * Tap load
 * --------------------------------------------------------------------------
-* Unit: one transmission gate and one MIM capacitor of 1.3 x 1.3 um.
+* Unit: one transmission gate and one MIM capacitor of 1.0 x 1.0 um, the
+* smallest that the kit draws, because the bit lines swing fully at every code.
 * Tap k repeats the unit 2^k times, switch junctions included, so every
 * code step adds the same charge to rbl.
 xtinv0p t0n t0 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static tap code
@@ -133,15 +133,15 @@ xtinv2n t2n t2 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=
 * tap 0, 1 unit
 xtap0n0 rbl t0  load0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the low part of the swing
 xtap0p0 rbl t0n load0 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the high part
-xcap0c0 load0 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3  $ tap unit
+xcap0c0 load0 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0  $ tap unit, minimum MIM
 
 * tap 1, 2 units
 xtap1n0 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap1p0 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap1n1 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap1p1 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1c0 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcap1c1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap1c0 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xcap1c1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 
 * tap 2, 4 units
 xtap2n0 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -152,10 +152,10 @@ xtap2n2 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xtap2p2 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap2n3 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtap2p3 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2c0 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcap2c1 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcap2c2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
-xcap2c3 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+xcap2c0 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xcap2c1 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xcap2c2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xcap2c3 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 
 * --------------------------------------------------------------------------
 * Replica detector

@@ -1,5 +1,5 @@
 * ==========================================================================
-* ninrow_sa.sp  StrongARM sense amplifier with NAND output latch
+* ninrow_sa.sp  StrongARM sense amplifier with output latch
 * ==========================================================================
 .subckt ninrow_sa bl blb se q vddh vss
 
@@ -11,9 +11,19 @@ xin0  x0    bl    tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  
 xin1  x1    blb   tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  as=0.899  pd=6.78 ps=6.78 $ offset and overdrive
 xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ half of se load, 0.6 ns budget
 
+* kickback compensation
+* The bit lines float when se rises, and the pair's channel and drain edges
+* pull the high line down by about 160 mV. Each line carries a MOS capacitor
+* to se, whose channel charge returns about 60 mV as se rises.
+xcm0  se    bl    se   vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.40 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 150 mV overdrive at fs cold
+xcm1  se    blb   se   vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.40 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 150 mV overdrive at fs cold
+
 * regenerative latch
-xln0  out_n out_p x0   vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ regeneration at cold
-xln1  out_p out_n x1   vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ regeneration at cold
+* The kit scales the nfet_01v8 threshold mismatch up by 2.4 at 1/0.15, and at
+* ff the pair passes 0.53 of the latch mismatch to the input. 1.5/0.2 halves
+* that share at a cost of 3.5 fJ a read.
+xln0  out_n out_p x0   vss  sky130_fd_pr__nfet_01v8     w=1.50 l=0.20 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ offset at ff, 0.6 ns at ss
+xln1  out_p out_n x1   vss  sky130_fd_pr__nfet_01v8     w=1.50 l=0.20 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ offset at ff, 0.6 ns at ss
 xlp0  out_n out_p vddh vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no idle drop across it
 xlp1  out_p out_n vddh vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no idle drop across it
 
@@ -23,14 +33,20 @@ xrs1  out_p se    vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 
 xrs2  x0    se    vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrs3  x1    se    vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* output inverters
+* The latch is driven through inverters, so that out_n and out_p see the same
+* load whatever word the latch holds.
+xi0p  set   out_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xi0n  set   out_n vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xi1p  reset out_p vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xi1n  reset out_p vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * output latch
-xq0p  q     out_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
-xq1p  q     qb    vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
-xq0n  q     out_n sq   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ two in series
-xq1n  sq    qb    vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ two in series
-xb0p  qb    out_p vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
-xb1p  qb    q     vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
-xb0n  qb    out_p sqb  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ two in series
-xb1n  sqb   q     vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ two in series
+xsn   qb    set   vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ overrides xbp at ss
+xrn   q     reset vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ overrides xqp at ss
+xqp   q     qb    vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xqn   q     qb    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
+xbp   qb    q     vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xbn   qb    q     vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 
 .ends ninrow_sa

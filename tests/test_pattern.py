@@ -97,6 +97,6 @@ def test_address_walk_checks_every_cell():
     assert list(rows) == list(range(16)) and word_of is pattern.walk_word
     assert pattern.kept_cells("edge_rows") == (pattern.KEPT_ROWS, pattern.kept_word)
     text = pattern.generated()["address_walk_kept.inc"]
-    assert ".ic v(xdut.xarray.xcell_r3_c1_q)={vddl} v(xdut.xarray.xcell_r3_c1_qb)=0" in text
-    assert ".ic v(xdut.xarray.xcell_r3_c2_q)=0 v(xdut.xarray.xcell_r3_c2_qb)={vddl}" in text
+    assert "\n.ic v(xdut.xarray.xcell_r3_c1_q)={vddl}\n" in text and "_qb)=" not in text
+    assert "\n.ic v(xdut.xarray.xcell_r3_c2_q)=0\n" in text
     assert text.count("find v(xdut.xarray.xcell_r") == 512

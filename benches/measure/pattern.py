@@ -24,7 +24,6 @@ INPUT_DELAY_NS = 0.05    # inputs follow the falling clock edge
 SAMPLE_BEFORE_NS = 0.5   # dout is sampled this long before the next rising edge
 CLOCK_OHM = 100
 INPUT_OHM = 500
-TAP_CODE = 4             # applied until the trim search picks the code
 WORDS = 16
 BITS = 16
 
@@ -205,10 +204,10 @@ def include(name):
               "* inputs"]
     for pin, levels in pins(accesses).items():
         lines += [f"v{pin} {pin}_src 0 {_pwl(levels)}", f"r{pin} {pin}_src {pin} {INPUT_OHM}"]
-    lines += ["", "* tap code and mode"]
+    lines += ["", "* tap code from the deck's tapcode, and mode"]
     for bit in range(3):
-        lines += [f"vtap{bit} tap{bit}_src 0 {'{vdd}' if (TAP_CODE >> bit) & 1 else '0'}",
-                  f"rtap{bit} tap{bit}_src tap{bit} {INPUT_OHM}"]
+        level = f"{{vdd*(floor(tapcode/{1 << bit})-2*floor(tapcode/{2 << bit}))}}"
+        lines += [f"vtap{bit} tap{bit}_src 0 {level}", f"rtap{bit} tap{bit}_src tap{bit} {INPUT_OHM}"]
     rrdv = "pwl(0 {vdd} {tstate} {vdd} {tstate+150p} 0)" if idle else "0" if name in HELD else "{vdd}"
     lines += [f"vrrdv rrdv_src 0 {rrdv}", f"rrrdv rrdv_src rrdv_en {INPUT_OHM}"]
     lines += order_measures(accesses)
@@ -234,14 +233,18 @@ def storage(cell, node):
 
 
 def preload(rows, word_of, array="xdut.xarray"):
-    """.ic lines that store word_of(row) in the given rows of the array instance."""
+    """.ic lines that store word_of(row) in the given rows of the array instance.
+
+Only q is set, and the cell's own inverter sets qb. ngspice clears the matrix
+row of every .ic node by a search over all nodes in each operating-point
+iteration, so setting both nodes of 224 cells took 3.5 minutes of the
+extracted macro's operating point, and q alone takes about one."""
     lines = []
     for row in rows:
         for column in range(BITS):
             bit = (word_of(row) >> column) & 1
             cell = f"{array}.xcell_r{row}_c{column}"
-            lines.append(f".ic v({storage(cell, 'q')})={'{vddl}' if bit else '0'} "
-                         f"v({storage(cell, 'qb')})={'0' if bit else '{vddl}'}")
+            lines.append(f".ic v({storage(cell, 'q')})={'{vddl}' if bit else '0'}")
     return lines
 
 
