@@ -82,20 +82,33 @@ README, from the ``checkerboard``, ``edge_rows``, ``read_access``,
 
 The table below gives the bit-line precharge level after the 10 ns precharge
 phase from 0 V, and the sense-amplifier input overdrive at that level and
-after a 100 mV split (``precharge_level`` bench), with the sense-amplifier
-decision time from ``se`` to ``q`` and the output buffer delay into 15 fF
-(``sa_decision`` bench), both edges.
+after a 100 mV split (``precharge_level`` bench, run before the kickback
+compensation was added), with the sense-amplifier decision time from ``se``
+to ``q`` and the output buffer delay into 15 fF (``sa_decision`` bench,
+schematic, commit 24f4134), both edges.
 
 =============  ==========  ==========  ===========  ===============  ==========
 Corner         Level (V)   Overdrive   After split  Decision (ps)    Buffer
                            (mV)        (mV)         rise / fall      (ps)
 =============  ==========  ==========  ===========  ===============  ==========
-tt_025C_1v80   1.210       671         571          228 / 247        133 / 128
-ss_n40C_1v62   0.916       295         195          417 / 441        217 / 199
-fs_n40C_1v62   0.906       271         171          377 / 401        168 / 147
-ff_125C_1v98   1.546       1118        1018         180 / 198        110 / 109
-sf_125C_1v98   1.541       1126        1026         198 / 215        114 / 117
+tt_025C_1v80   1.210       671         571          280 / 209        135 / 125
+ss_n40C_1v62   0.916       295         195          513 / 388        226 / 194
+fs_n40C_1v62   0.906       271         171          451 / 361        166 / 145
+ff_125C_1v98   1.546       1118        1018         215 / 165        114 / 102
+sf_125C_1v98   1.541       1126        1026         237 / 178        118 / 116
 =============  ==========  ==========  ===========  ===============  ==========
+
+The bit lines float when sense enable fires, because the word line has
+already closed. The kickback lowers the high line, and an nfet_01v8_lvt of
+1.0/0.4 on each line, with its channel on ``se``, gives part of that charge
+back. With the extracted 12.1 fF of wiring the input pair keeps 194 mV (ss)
+and 175 mV (fs) of overdrive at the high line's lowest point, at -40 C and
+1.62 V, and decides in 536 and 474 ps (``sa_decision``, clean-clone CI run
+of commit 24f4134). An inverter on each amplifier output drives the output
+latch, so the trip point moves by at most 0.13 mV with the word held before
+(``sa_offset``, 50 samples at ss and ff). The offset sigma over the same
+samples is 8.12 mV at ss and 13.2 mV at ff, against 8.33 mV, so the ff
+figure is missed.
 
 A write of one row, a write of the opposite word to another row and a read
 of the first leave 0.004 mV (ss) and 0.005 mV (fs) between the bit lines when
@@ -121,25 +134,48 @@ ff, 125 C, 1.80 V        0.209       0.29
 -----------------
 
 The stages of a read are given below against their budgets
-(``control_timing`` bench with a one-row load, ss and fs at -40 C and
-1.62 V). The stage from ``vsel_n`` to the word line is 91 ps over its budget
-at ss, because the replica's copy of the row select path is half size and the
-word line waits for the replica supply. The whole read stays at 2.85 ns at ss
-against the specification's 6 ns.
+(``control_timing`` bench with a one-row load, schematic, commit 24f4134,
+ss and fs at -40 C and 1.62 V). The word line waits for the replica's supply
+detector, so it rises 415 ps (ss) after its own row's supply has reached 90%
+of VDDH, and the stage from ``vsel_n`` to the word line is over its budget at
+ss and fs. The self-timed close and the wait for the word line's fall before
+sense enable (DR16) also run over at ss. The whole read on the extracted
+array is 4.03 ns at ss against the specification's 6 ns. The same budgets
+are missed at the crossing corners at 125 C and 1.62 V, and are listed in
+``signoff/pending``.
 
 ==============================  ========  =====  =====  =====
 Stage (ps)                      Budget    tt     ss     fs
 ==============================  ========  =====  =====  =====
-clk to en                       700       119    172    137
-en to vsel_n                    500       175    265    207
-vsel_n to word line half swing  600       458    691    548
-word line to sense enable       1000      544    889    643
+clk to en                       700       121    175    138
+en to vsel_n                    500       176    269    210
+vsel_n to word line half swing  600       539    847    661
+word line to sense enable       1000      1148   1777   1329
 ==============================  ========  =====  =====  =====
 
-The row supply is at 1625 mV (ss) and 1624 mV (fs) when the word line
+The split at sense enable on the extracted array does not depend on the tap
+code, because each bit line swings fully well before the word line closes.
+The table below gives the split at codes 0 and 4 (``read_access``, extracted
+array, commit 24f4134; ss and fs at code 0 and every corner at code 4 from
+the clean-clone CI run, tt, ff and sf at code 0 from single runs of the same
+tree). Code 7 has not been run.
+
+=============  ===============  ===============  ===============
+Corner         Split, code 0    Split, code 4    Access, code 0
+               (mV)             (mV)             (ns)
+=============  ===============  ===============  ===============
+tt_025C_1v80   1142             1145             2.356
+ss_n40C_1v62   872              875              3.911
+fs_n40C_1v62   853              854              3.092
+ff_125C_1v98   1407             1406             2.024
+sf_125C_1v98   1406             1415             2.098
+=============  ===============  ===============  ===============
+
+The row supply is at 1618 mV (ss) and 1616 mV (fs) when the word line
 crosses half swing, above 90% of VDDH, and every word line falls before its
-row supply returns. The replica precharge stands 916 to 1162 mV above the
-detector's trip at the five locked corners (``replica_trip`` bench).
+row supply returns (``control_timing``). The replica precharge stands 916 to
+1162 mV above the detector's trip at the five locked corners (``replica_trip``
+bench, first circuit), and 1083 mV at ss with the present replica.
 
 4.5 Leakage
 -----------
@@ -147,8 +183,10 @@ detector's trip at the five locked corners (``replica_trip`` bench).
 The cell's leakage current at 1.8 V is 2.56 times that at 0.7 V at ff and
 125 C (``bitcell_k`` bench), and 256 cells draw 6.84 uW at VDDH against
 1.04 uW at VDDL. The rest of the macro draws little in idle at ff, 125 C and
-1.8 V: a column 8.2 nW (``write_imbalance`` bench), and control, decoder and
-replica together 92 nW (``control_timing`` bench).
+1.8 V: a column 8.2 nW (``write_imbalance`` bench, first circuit). The
+control, decoder and replica part is not given, because its idle run did not
+settle within 2 us, and is taken by difference from the macro and array
+benches.
 
 
 4.6 Layout of the array

@@ -347,8 +347,10 @@ neighbouring lines, and the macro benches run 2 to 2.5 times longer on it
 than on the schematic array (``read_access`` 5.0 to 10.5 minutes at tt). The
 64-access checkerboard then ran past the sign-off command's 30-minute limit
 for one run in the first clean-clone CI run and gave no figure. The bench
-now allows 75 minutes. Shortening the macro benches is still open, because
-the whole run takes about 240 CPU-minutes.
+now allows 75 minutes. The preload and step changes of section 29 brought
+the simulation runs of a whole clean-clone run to 222 minutes between them,
+with two more read-access runs at tap code 0 added, which is still over the
+180 CPU-minutes of a two-core CI machine, so the run time stays open.
 
 29. Operating point slowed by the preloads
 ==========================================

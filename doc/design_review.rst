@@ -28,8 +28,12 @@ severity, the fix or the reason for none, and the test or run that covers it.
        pull-down.
      - ``replica_taps`` at tt, ss and fs cold: delay steps are equal (20 and
        36 ps a code at tt and ss), but the main bit line is fully discharged
-       at every code, so a step adds under 17 mV. Open, listed. The split at
-       the applied code 4 is 884.5 mV or more at every corner (``read_access``).
+       at every code, so a step adds under 17 mV. The split at the applied
+       code 4 is above 800 mV at every corner (``read_access``, extracted).
+       Project row ``bitline_split_code0`` (at least 100 mV at code 0, ss
+       and fs cold, extracted): 872 and 853 mV. Single runs at code 0 give
+       1142, 1407 and 1406 mV at tt, ff and sf. Code 7 is not run, and the
+       model's table of codes 0 and 7 waits for the model. Listed.
    * - DR2
      - The sense-amplifier pair is starved at cold and 1.62 V.
      - high
@@ -49,9 +53,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Each input device has W x L of 1.24 um2 (6.9 mV sigma by the kit's
        coefficient).
      - ``sa_offset``, 50 fixed-seed samples, project row
-       ``sa_offset_sigma`` (at most 8.33 mV): 7.38 mV at ss cold, met, and
-       16.4 mV at ff hot, missed. The trip point also moves with the previous
-       output. Open, listed.
+       ``sa_offset_sigma`` (at most 8.33 mV): 8.12 mV at ss cold, met, and
+       13.2 mV at ff hot, missed, after the output latch was buffered and
+       its nfets enlarged. Project row ``sa_hysteresis`` (at most 1 mV): the
+       trip point moves by at most 0.13 mV with the previous output. The ff
+       offset is open, listed.
    * - DR5
      - The replica detector sits at its own trip point at cold, and fires in
        idle at 125 C.
@@ -83,8 +89,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The kit's fs and sf skew opposite to their names.
      - medium
      - Locked corners fs at -40 C and 1.62 V, sf at 125 C and 1.98 V.
-     - Every row runs at the five locked corners. The crossing runs are not
-       run yet. Listed.
+     - Every row runs at the five locked corners. ``make crossings`` runs
+       each block's shortest bench at ss, ff and sf at 125 C and 1.62 V and
+       at fs at -40 C and 1.98 V, with resistors and capacitors at the
+       opposite extreme, and records them. Every block passes there except
+       three stage budgets of ``control_timing``, which are listed.
    * - DR10
      - VDDL rising after the power-on reset spoils the trim for good.
      - medium
@@ -168,10 +177,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The tap cannot move the ``vcell`` level at which the word line opens.
      - medium
      - That level is held with a fixed margin of 5% over the 90% rule.
-     - ``vcell_at_word_line`` at code 4 on the extracted array. The tap loads
-       only the replica bit line, after the word line has risen, so the level
-       is the same at code 0. That was argued, not run at code 0 on the
-       macro. The logic case waits for the trim logic. Listed.
+     - ``vcell_at_word_line`` at code 4 on the extracted array, and project
+       row ``vcell_at_word_line_code0`` at code 0 at ss and fs cold
+       (100.1% at both, extracted). The logic case waits for the trim logic.
+       Listed.
    * - DR21
      - The 90% rule cannot hold while a whole row flips.
      - medium
@@ -183,10 +192,12 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - DR22
      - Kickback lands on floating bit lines in the new order.
      - medium
-     - Not fixed yet. A compensating device on each line was tried.
-     - ``sa_decision`` at ss and fs cold, floating lines: 63 and 49 mV of
-       overdrive against 150 mV, decisions of 765 and 726 ps. Open, listed.
-       The read access on the extracted array at ss cold is 4.0 ns.
+     - An nfet_01v8_lvt of 1.0/0.4 on each bit line, with its channel on
+       ``se``, gives back part of the kickback charge.
+     - Project row ``sa_kickback_overdrive`` (at least 150 mV at the high
+       line's lowest point, floating lines with the extracted 12.1 fF of
+       wiring, ss and fs cold): 194 and 175 mV in ``sa_decision``
+       (schematic), decisions of 536 and 474 ps.
    * - DR23
      - VDDL sinks twice the charge stated.
      - low
