@@ -373,3 +373,15 @@ moves the access time by 7 ps, the split by 5 mV and the supply shares by
 0.2 points. The power-up deck's step went from 250 to 500 ps, which
 shortens it from 14.7 to 8.6 minutes with the supply current peak within
 0.3%. A 1 ns step was tried and read the peak 22% low, so it was not kept.
+
+30. Replica tap sweep stopped on its time step
+==============================================
+
+The ``replica_taps`` bench stopped with a time step too small at 139.5 ns,
+the fall of ``en`` in the code-6 access, and gave no figure. No row reads that
+bench, so the sign-off run did not show it, and the same stop was found on
+the tree before the sense-amplifier and replica changes. Gear integration
+and the older sense amplifier did not help, while ``en`` falling 50 ps
+earlier did, so the stop was numerical at that edge. ``en`` now falls at
+19.45 ns of each cycle, and the sweep gives steps of 13 to 17 ps a code at
+tt (schematic).
