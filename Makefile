@@ -9,7 +9,7 @@ CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gds macro test unit signoff pending blocks crossings clean
+.PHONY: all build gds macro model logic flow test unit signoff pending blocks crossings plots clean
 
 all: build gds
 
@@ -33,6 +33,20 @@ gds:
 # --------------------------------------------------------------------------
 macro: build gds
 	signoff sim signoff/ninrow.toml checkerboard edge_rows read_access --corner $(CORNER) --out build/macro -j $(JOBS)
+
+# --------------------------------------------------------------------------
+# Model, trim search logic and its flow
+# --------------------------------------------------------------------------
+# The model bench characterises the blocks at one corner, runs the trim
+# search on the model and compares its read access with the extracted macro.
+model: gds
+	signoff sim signoff/ninrow.toml model --corner $(CORNER) --out build/model -j 1
+
+logic:
+	signoff sim signoff/ninrow.toml logic --corner $(TT) --out build/logic -j 1
+
+flow:
+	signoff sim signoff/ninrow.toml flow --corner $(TT) --out build/flow -j 1
 
 # --------------------------------------------------------------------------
 # Block benches, each at the corners that its figures need
@@ -90,6 +104,24 @@ crossings: gds
 	    done; \
 	done
 	$(PYTHON) benches/measure/crossings.py $(CROSSINGS_CONFIG) build/crossings $(CROSSINGS_RECORD)
+
+# --------------------------------------------------------------------------
+# Plots of the datasheet, drawn from their own runs
+# --------------------------------------------------------------------------
+# Needs matplotlib. The idle power comes from the model's leakage runs, the
+# read and write from the extracted macro at the trimmed code.
+PLOT_TEMPS := -40 0 25 55 85 125
+
+plots: gds
+	signoff sim signoff/ninrow.toml read_access --corner $(SS) --out build/plots/read_access -j 1
+	for t in $(PLOT_TEMPS); do \
+	    signoff sim benches/plots.toml idle_model --corner $(TT) --at temp=$$t --out build/plots/idle_tt_$$t -j 1 || exit 1; \
+	    signoff sim benches/plots.toml idle_model --corner $(FF) --at vdd=1.8 --at temp=$$t --out build/plots/idle_ff_$$t -j 1 || exit 1; \
+	done
+	for t in -40 125; do \
+	    signoff sim signoff/ninrow.toml hold_snm --corner $(TT) --samples 0 --at temp=$$t --out build/plots/hold_$$t -j 1 || exit 1; \
+	done
+	$(PYTHON) doc/plots/plot_datasheet.py build/plots doc/plots
 
 # --------------------------------------------------------------------------
 # Tests

@@ -3,19 +3,19 @@ Ninrow power-up with either supply first, then one write and read
 * power_up.sp  Supply ramps, idle row supplies, first access
 * ==========================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vddl=0.7 vddl_first=1
+.param vdd=1.8 vddl=0.7 vddl_first=1 tapcode=4
 .include ../spice/ninrow.sp
 
 * --------------------------------------------------------------------------
 * Timing
 * --------------------------------------------------------------------------
-* Each supply ramps in 1 us, the second one 2 us after the first. The first
-* access starts 0.9 us after both are up.
-.param t_vddl  = {0.2u+2u*(1-vddl_first)}
-.param t_vddh  = {0.2u+2u*vddl_first}
+* Each supply ramps in 1 us, the second one 1.3 us after the first. The first
+* access starts 0.4 us after both are up.
+.param t_vddl  = {0.2u+1.3u*(1-vddl_first)}
+.param t_vddh  = {0.2u+1.3u*vddl_first}
 .param t_ramp  = 1u
-.param t_idle  = 4.0u
-.param t_clk   = 4.1u
+.param t_idle  = 2.8u
+.param t_clk   = 2.9u
 .param t_input = {t_clk-9.95n}
 .param t_read  = {t_clk+20n}
 .param t_stop  = {t_clk+50n}
@@ -36,7 +36,7 @@ rvddl vddl_src vddl 10
 * --------------------------------------------------------------------------
 * Inputs
 * --------------------------------------------------------------------------
-* rrdv_en and tap code 4 come from logic on VDDH, so they rise with it. The
+* rrdv_en and the tap code come from logic on VDDH, so they rise with it. The
 * other pins stay low until the falling clock edge before the first access,
 * which writes 0xAAAA to row 5 and reads it back.
 vclk clk_src 0 pulse(0 {vdd} {t_clk} 100p 100p 9.9n 20n)
@@ -44,12 +44,12 @@ rclk clk_src clk 100
 
 vrrdv rrdv_src 0 pwl(0 0 {t_vddh} 0 {t_vddh+t_ramp} {vdd})
 rrrdv rrdv_src rrdv_en 500
-vtap2 tap2_src 0 pwl(0 0 {t_vddh} 0 {t_vddh+t_ramp} {vdd})
-rtap2 tap2_src tap2 500
-vtap0 tap0_src 0 0
+vtap0 tap0_src 0 pwl(0 0 {t_vddh} 0 {t_vddh+t_ramp} {vdd*(floor(tapcode/1)-2*floor(tapcode/2))})
 rtap0 tap0_src tap0 500
-vtap1 tap1_src 0 0
+vtap1 tap1_src 0 pwl(0 0 {t_vddh} 0 {t_vddh+t_ramp} {vdd*(floor(tapcode/2)-2*floor(tapcode/4))})
 rtap1 tap1_src tap1 500
+vtap2 tap2_src 0 pwl(0 0 {t_vddh} 0 {t_vddh+t_ramp} {vdd*(floor(tapcode/4)-2*floor(tapcode/8))})
+rtap2 tap2_src tap2 500
 
 vce ce_src 0 pwl(0 0 {t_input} 0 {t_input+150p} {vdd} {t_input+40n} {vdd} {t_input+40.15n} 0)
 rce ce_src ce 500
@@ -114,9 +114,9 @@ run
 * Every figure starts at 1e99 and is printed only once a measurement has
 * replaced it, because a failed meas keeps its old value. The times repeat
 * t_input, t_idle and t_read above, since parameters do not reach here.
-let t_input = 4.09005e-6
-let t_idle = 4.0e-6
-let t_read = 4.12e-6
+let t_input = 2.89005e-6
+let t_idle = 2.8e-6
+let t_read = 2.92e-6
 let t_sample = t_read + 19.5e-9
 let t_peak_end = t_input - 5e-9
 

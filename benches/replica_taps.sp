@@ -140,6 +140,9 @@ let k = 0
 let worst = 1e9
 let best = 0
 let last = -1
+let dlast = -1
+let dworst = 1e9
+let dbest = 0
 while k lt 8
   let tstart = k*20n + 30n
   let twl = -1
@@ -164,16 +167,36 @@ while k lt 8
       end
     end
     let last = smv
+    if dlast gt -1
+      let dstep = dps - dlast
+      if dstep lt dworst
+        let dworst = dstep
+      end
+      if dstep gt dbest
+        let dbest = dstep
+      end
+    end
+    let dlast = dps
   else
     let last = -1
     let best = -1e9
     let worst = -1e9
+    let dlast = -1
+    let dworst = -1e9
   end
   let k = k + 1
 end
 if worst gt 0
   echo "step_min_mv = $&worst"
   echo "step_max_mv = $&best"
+end
+
+* equal delay steps, which the model's tap law assumes
+if dworst gt -1e9 and dbest gt 0
+  let ratio = dworst/dbest
+  echo "delay_step_min_ps = $&dworst"
+  echo "delay_step_max_ps = $&dbest"
+  echo "delay_step_ratio = $&ratio"
 end
 
 * time for the main line to lose its first 100 mV, access at code 0

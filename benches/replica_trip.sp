@@ -32,9 +32,10 @@ xrep en wle pre 0 0 t2 vddh vok rdone wloff vddh vddl 0 ninrow_replica
 * --------------------------------------------------------------------------
 * Detector copy with rbl forced
 * --------------------------------------------------------------------------
-* A second instance has its bit line pulled down by a slow ramp (40 mV/ns),
-* which gives the trip point of the same detector without a DC sweep.
-xtrip 0 0 0 0 0 0 vddh tok tdone twloff vddh vddl 0 ninrow_replica
+* A second instance, enabled, has its bit line pulled down by a slow ramp
+* (40 mV/ns), which gives the trip point of the same detector without a DC
+* sweep.
+xtrip vddh 0 0 0 0 0 vddh tok tdone twloff vddh vddl 0 ninrow_replica
 vforce xtrip.rbl 0 pwl(0 {vdd} 10n {vdd} {10n+vdd/0.04*1n} 0)
 
 .save v(xrep.rbl) v(rdone) v(level) v(xtrip.det) v(xtrip.rbl)

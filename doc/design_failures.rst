@@ -385,3 +385,56 @@ and the older sense amplifier did not help, while ``en`` falling 50 ps
 earlier did, so the stop was numerical at that edge. ``en`` now falls at
 19.45 ns of each cycle, and the sweep gives steps of 13 to 17 ps a code at
 tt (schematic).
+
+31. Idle latch at its metastable point in the leakage runs
+==========================================================
+
+The model's leakage deck first held the cells and the column's output latch
+with ``.nodeset`` and took each current from a transient that started at the
+operating point. At ss, -40 C the operating point left the output latch at
+its metastable point (both nodes at 0.71 V), and the column periphery then
+drew 0.34 uA from VDDH, about 6000 times its real leakage, while the currents
+stayed flat enough to pass the settle check. The cells and the latch are
+now held by ``.ic`` through the operating point, and the deck refuses to
+print a current when a cell or the latch ends with its two nodes closer than
+half the cell supply or 80% of VDDH. The same deck had first given the cells
+VDDH on their high node in the retention state, so the node discharged into
+the 0.70 V source through the whole window. Its initial level now follows
+the state. At ss, -40 C the cells' current then drifted by 2 pA between two
+5 ns windows, which is 8% of 27 pA. The windows are now 10 ns long at 20 and
+30 ns, and must agree within 2% or 5 pA (``char_leakage`` deck, schematic).
+
+32. Unknown reads passed the trim search
+========================================
+
+The first cut of ``ninrow_trim`` compared the read data with ``!=``. A read
+that returned an unknown word then compared as unknown, which an ``if``
+takes as false, so a failed read counted as a pass in simulation and the
+search kept code 1 on a model whose array was unknown. The compare is now
+``!==``, which synthesis treats as ``!=``. The same runs showed that Icarus 13
+gives 1 for ``$isunknown`` of an inline concatenation of 9 bits even when
+every bit is known, so the model took every access as one with unknown
+inputs and cleared its array. The model now puts the inputs in a variable
+before the test. With both changes the self-checking bench gives no failure
+in its 17 cases, and the search keeps code 1 at every corner (``model``
+bench).
+
+33. Leakage runs pinned by gmin, and the replica detector in idle
+=================================================================
+
+The model's idle power at tt fell from 21.8 nW at 0 C to 11.3 nW at 55 C
+(``idle_model`` sweep), and the periphery's current changed by a factor of
+seven between neighbouring temperatures. ngspice puts its default gmin of
+1e-12 S across every junction, and below about 55 C that carried more
+current than the leakage into the nodes that float in idle, so their
+operating point was set by gmin. With gmin at 1e-15 S the sweep is
+monotonic above 0 C, but at -40 C the replica bit line settles at 0.66 V,
+where leakages of a few fA balance. That is near the detector's trip, and
+the detector inverter then drew about 0.7 uA, 1.29 uW of idle power against
+0.58 nW. The bit line floats in idle in the circuit too, so this is the
+state that a long idle at cold reaches. The detector's nfet now has a footer
+of twice its width gated by ``en``, so the inverter has no path to ground
+outside an access. Its trip point at ss, -40 C moved by 1 mV (1082 mV of
+margin, ``replica_trip``). The leakage deck keeps gmin at 1e-15 S, and the
+model gives 0.58 nW at tt and -40 C, 1.44 nW at 25 C and 315 nW at 125 C
+with idle rows at VDDL.

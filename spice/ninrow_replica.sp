@@ -18,6 +18,17 @@ xpg0 bl    wl    q     vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218
 xpg1 blb   wl    vcell vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ninrow_replica_cell
 
+* --------------------------------------------------------------------------
+* Tap unit
+* --------------------------------------------------------------------------
+* One transmission gate and one MIM capacitor of 1.0 x 1.0 um, the smallest
+* that the kit draws, because the bit lines swing fully at every code.
+.subckt ninrow_tap_unit rbl on on_n vddh vss
+xn   rbl on   load vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the low part of the swing
+xp   rbl on_n load vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the high part
+xcap load vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+.ends ninrow_tap_unit
+
 .subckt ninrow_replica en wle pre t0 t1 t2 rrdv_en vok rdone wloff vddh vddl vss
 
 * --------------------------------------------------------------------------
@@ -119,8 +130,6 @@ xprep1 rblb  pre_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436
 * --------------------------------------------------------------------------
 * Tap load
 * --------------------------------------------------------------------------
-* Unit: one transmission gate and one MIM capacitor of 1.0 x 1.0 um, the
-* smallest that the kit draws, because the bit lines swing fully at every code.
 * Tap k repeats the unit 2^k times, switch junctions included, so every
 * code step adds the same charge to rbl.
 xtinv0p t0n t0 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static tap code
@@ -131,39 +140,29 @@ xtinv2p t2n t2 vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=
 xtinv2n t2n t2 vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap 0, 1 unit
-xtap0n0 rbl t0  load0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the low part of the swing
-xtap0p0 rbl t0n load0 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ conducts the high part
-xcap0c0 load0 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0  $ tap unit, minimum MIM
+xunit0_0 rbl t0 t0n vddh vss ninrow_tap_unit
 
 * tap 1, 2 units
-xtap1n0 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap1p0 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap1n1 rbl t1  load1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap1p1 rbl t1n load1 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1c0 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xcap1c1 load1 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xunit1_0 rbl t1 t1n vddh vss ninrow_tap_unit
+xunit1_1 rbl t1 t1n vddh vss ninrow_tap_unit
 
 * tap 2, 4 units
-xtap2n0 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2p0 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2n1 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2p1 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2n2 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2p2 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2n3 rbl t2  load2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtap2p3 rbl t2n load2 vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2c0 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xcap2c1 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xcap2c2 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xcap2c3 load2 vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xunit2_0 rbl t2 t2n vddh vss ninrow_tap_unit
+xunit2_1 rbl t2 t2n vddh vss ninrow_tap_unit
+xunit2_2 rbl t2 t2n vddh vss ninrow_tap_unit
+xunit2_3 rbl t2 t2n vddh vss ninrow_tap_unit
 
 * --------------------------------------------------------------------------
 * Replica detector
 * --------------------------------------------------------------------------
 * The inverter trips near 0.4 VDDH (wide nfet, weak pfet). The result is
 * gated by rwl past half swing, so rdone stays low in idle while rbl floats.
+* The footer opens the inverter's path to ground only while en is high,
+* because rbl can float to the trip point in a long idle at cold, where the
+* inverter would otherwise draw about 0.7 uA.
 xdetp   det     rbl     vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ hvt, sets the trip
-xdetn   det     rbl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sets the trip
+xdetn   det     rbl     det_s   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ sets the trip
+xdetf   det_s   en      vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice the nfet, so the trip moves little
 xwokp0  wok_n   rwl     vddh    vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ strong, trip above half
 xwokn0  wok_n   rwl     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, trip above half
 xwokip  wok     wok_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one NAND input

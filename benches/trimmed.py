@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# trimmed.py  Transistor benches at the trimmed tap code
+# ==========================================================================
+"""Characterises the blocks at signoff's corner, runs the trim search on the
+model in Icarus, and simulates a transistor deck at the code that it keeps.
+A run whose corner sets tapcode takes that code and runs no search.
+
+Usage: trimmed.py BENCH [POST ...]   benches/BENCH.sp, then the POST command
+       trimmed.py --model            the model bench: its figures at codes 0
+                                     and 7 and at the kept code, and its read
+                                     access against the extracted transistors
+       trimmed.py --idle             the model's idle power from the leakage
+                                     runs alone, for sweeps outside CI
+"""
+
+import os
+import shlex
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
+import characterise  # noqa: E402
+import decks  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+SEARCH = ["rtl/ninrow_trim.sv", "model/ninrow_model.sv", "benches/trim_search.sv"]
+IDLE = ["model/ninrow_model.sv", "benches/idle_power.sv"]
+ACCESS_POST = "python3 benches/measure/access.py"
+
+
+# --------------------------------------------------------------------------
+# Search on the model
+# --------------------------------------------------------------------------
+def icarus(sources, params, folder, name):
+    """The log of an Icarus bench run on the model with the given parameters."""
+    program = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / source) for source in sources],
+                               stdout=output, stderr=subprocess.STDOUT)
+        if built.returncode != 0:
+            raise MeasureError(f"iverilog failed, see {log}")
+        ran = subprocess.run(["vvp", "-n", str(program), f"+model_params={params}"], stdout=output,
+                             stderr=subprocess.STDOUT)
+    if ran.returncode != 0:
+        raise MeasureError(f"{name} stopped, see {log}")
+    return log.read_text()
+
+
+def search(folder, leakage=False):
+    """The figures that the search bench prints for this corner's parameters."""
+    params = folder / "model.params"
+    characterise.write(characterise.characterise(folder / "characterise", leakage), params)
+    return search_figures(icarus(SEARCH, params, folder, "search"))
+
+
+def search_figures(text):
+    """The figures of a finished search log, with a kept code from 0 to 7."""
+    if "FATAL" in text or "$finish called" not in text:
+        raise MeasureError("the trim search did not finish")
+    found = decks.figures(text)
+    for name in ("kept_code", "first_code", "trim_fail", "access_ns"):
+        if name not in found:
+            raise MeasureError(f"the trim search printed no {name}")
+    if found["kept_code"] not in range(8):
+        raise MeasureError(f"kept code {found['kept_code']:g} is not a code from 0 to 7")
+    return found
+
+
+def error_pct(model, transistor):
+    """Model access time against the transistors', as a share of the latter."""
+    if transistor <= 0:
+        raise MeasureError(f"transistor access time {transistor:g} ns is not positive")
+    return 100 * abs(model - transistor) / transistor
+
+
+# --------------------------------------------------------------------------
+# Transistor deck
+# --------------------------------------------------------------------------
+def corner_values(deck, code):
+    """tapcode, and every parameter of the deck that the corner sets by 'at'."""
+    values = {"tapcode": str(code)}
+    for line in deck.read_text().splitlines():
+        match = decks.PARAM.match(line)
+        if not match:
+            continue
+        for item in match.group(1).split():
+            name = item.split("=", 1)[0].lower()
+            setting = os.environ.get(f"SIGNOFF_{name.upper()}")
+            if name not in ("tapcode", "vdd", "vddl") and setting:
+                values[name] = setting
+    return values
+
+
+def transistor(bench, code, folder, post):
+    """Simulates benches/BENCH.sp at the code and returns what its post printed,
+    or the deck's own figures where it has no post."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    found = decks.run(deck, folder, corner_values(deck, code))
+    if not post:
+        return "".join(f"{name} = {value:.6g}\n" for name, value in found.items())
+    result = subprocess.run(shlex.split(post), cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{post} failed")
+    return result.stdout
+
+
+def fixed_code():
+    setting = os.environ.get("SIGNOFF_TAPCODE")
+    if setting is None:
+        return None
+    if setting not in [str(code) for code in range(8)]:
+        raise MeasureError(f"SIGNOFF_TAPCODE is {setting!r}, not a code from 0 to 7")
+    return int(setting)
+
+
+# --------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------
+def trimmed_bench(bench, post, folder):
+    code = fixed_code()
+    if code is None:
+        found = search(folder)
+        code = int(found["kept_code"])
+        print(f"trim_fail = {found['trim_fail']:g}")
+    print(f"tap_code = {code}")
+    print(transistor(bench, code, folder, post), end="")
+
+
+def model_bench(folder):
+    found = search(folder, leakage=True)
+    code = int(found["kept_code"])
+    printed = decks.figures(transistor("read_access", code, folder, ACCESS_POST))
+    if "t_access_ns" not in printed:
+        raise MeasureError("the transistor read printed no t_access_ns")
+    measured = printed["t_access_ns"]
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"transistor_access_ns = {measured:.6g}")
+    print(f"access_error_pct = {error_pct(found['access_ns'], measured):.4g}")
+
+
+def idle_bench(folder):
+    params = folder / "model.params"
+    characterise.write(characterise.characterise(folder / "characterise", timing=False), params)
+    text = icarus(IDLE, params, folder, "idle")
+    found = decks.figures(text)
+    if "FATAL" in text or "idle_power_ratio" not in found:
+        raise MeasureError(f"the idle power bench printed no figures, see {folder / 'idle.log'}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        folder = Path(decks.environment("SIGNOFF_DIR"))
+        if argv[1] == "--model":
+            model_bench(folder)
+        elif argv[1] == "--idle":
+            idle_bench(folder)
+        else:
+            trimmed_bench(argv[1], " ".join(argv[2:]), folder)
+    except MeasureError as error:
+        print(f"trimmed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,127 @@
+# ==========================================================================
+# test_trimmed.py  Tests of the trimmed benches and the characterisation
+# ==========================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
+import decks  # noqa: E402
+import trimmed  # noqa: E402
+from waves import MeasureError  # noqa: E402
+
+NETLIST = """* cells
+.subckt ninrow_array bl0 blb0 wl5 vss
+X0 a wl5 bl0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
+Cw0 bl0 blb0 2.0e-15
+Cw1 vss bl0 9.5e-15
+Cw2 blb0 vss 3.0e-15
+Cw3 wl5 vss 1.5e-14
+.ends
+.subckt other bl0 vss
+C9 bl0 vss 1e-12
+.ends
+.subckt ninrow_sa bl blb se q vddh vss
+xin0  x0 bl tail vss sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899
+.ends
+"""
+
+SEARCH_LOG = """first_code = 0
+kept_code = 1
+trim_fail = 0
+access_ns = 2.3763
+trim_search.sv:67: $finish called at 1530000 (1ps)
+"""
+
+
+# --------------------------------------------------------------------------
+# Extracted wiring and the pair's offset
+# --------------------------------------------------------------------------
+def test_wiring_sums_both_terminals_of_one_cell():
+    assert decks.wiring_ff(NETLIST, "bl0") == pytest.approx(11.5)
+    assert decks.wiring_ff(NETLIST, "blb0") == pytest.approx(5.0)
+    assert decks.wiring_ff(NETLIST, "wl5") == pytest.approx(15.0)
+
+
+def test_wiring_between_two_nets():
+    assert decks.wiring_ff(NETLIST, "bl0", other="blb0") == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        decks.wiring_ff(NETLIST, "bl0", other="wl5")
+
+
+def test_wiring_of_a_missing_net_fails():
+    with pytest.raises(MeasureError):
+        decks.wiring_ff(NETLIST, "vcell5")
+
+
+def test_wiring_of_a_garbled_capacitor_fails():
+    with pytest.raises(MeasureError):
+        decks.wiring_ff(NETLIST.replace("9.5e-15", "9.5e-1x5"), "bl0")
+
+
+def test_pair_sigma_from_its_size():
+    # sqrt(2) x 5.456 mV um / sqrt(3.1 x 0.4 um2)
+    assert characterise.pair_sigma_mv(NETLIST) == pytest.approx(6.929, abs=0.002)
+    quarter = NETLIST.replace("w=3.10 l=0.40", "w=1.55 l=0.20")
+    assert characterise.pair_sigma_mv(quarter) == pytest.approx(2 * 6.929, abs=0.004)
+
+
+def test_pair_sigma_without_the_pair_fails():
+    with pytest.raises(MeasureError):
+        characterise.pair_sigma_mv(NETLIST.replace("xin0", "xin9"))
+
+
+# --------------------------------------------------------------------------
+# Deck parameters
+# --------------------------------------------------------------------------
+def test_params_are_replaced_and_dropped():
+    line = ".param vdd=1.8 vddl=0.7 tapcode=4"
+    assert decks.set_params(line, {"tapcode": "1"}, {"vdd", "vddl"}) == ".param tapcode=1"
+    assert decks.set_params(line, {}, {"vdd", "vddl", "tapcode"}) == ""
+
+
+def test_corner_values_take_at_parameters(monkeypatch, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param vdd=1.8 vddl_first=1 tapcode=4\n")
+    monkeypatch.setenv("SIGNOFF_VDDL_FIRST", "0")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert trimmed.corner_values(deck, 3) == {"tapcode": "3", "vddl_first": "0"}
+
+
+def test_fixed_code_must_be_a_code(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TAPCODE", raising=False)
+    assert trimmed.fixed_code() is None
+    monkeypatch.setenv("SIGNOFF_TAPCODE", "0")
+    assert trimmed.fixed_code() == 0
+    monkeypatch.setenv("SIGNOFF_TAPCODE", "8")
+    with pytest.raises(MeasureError):
+        trimmed.fixed_code()
+
+
+# --------------------------------------------------------------------------
+# Search log and agreement
+# --------------------------------------------------------------------------
+def test_search_figures_read_back():
+    found = trimmed.search_figures(SEARCH_LOG)
+    assert found["kept_code"] == 1 and found["access_ns"] == pytest.approx(2.3763)
+
+
+@pytest.mark.parametrize("broken", [
+    SEARCH_LOG.replace("kept_code = 1\n", ""),
+    SEARCH_LOG.replace("kept_code = 1", "kept_code = 9"),
+    SEARCH_LOG.replace("$finish called", "stopped"),
+    "FATAL: ninrow_model: lacks a parameter\n" + SEARCH_LOG,
+])
+def test_broken_search_logs_fail(broken):
+    with pytest.raises(MeasureError):
+        trimmed.search_figures(broken)
+
+
+def test_error_is_taken_against_the_transistors():
+    assert trimmed.error_pct(2.0, 2.5) == pytest.approx(20.0)
+    assert trimmed.error_pct(2.5, 2.0) == pytest.approx(25.0)
+    with pytest.raises(MeasureError):
+        trimmed.error_pct(2.0, 0.0)
