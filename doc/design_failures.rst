@@ -438,3 +438,21 @@ outside an access. Its trip point at ss, -40 C moved by 1 mV (1082 mV of
 margin, ``replica_trip``). The leakage deck keeps gmin at 1e-15 S, and the
 model gives 0.58 nW at tt and -40 C, 1.44 nW at 25 C and 315 nW at 125 C
 with idle rows at VDDL.
+
+34. Model access low at the cold corners
+========================================
+
+The first timing deck of the model loaded each bit line with its extracted
+wiring as one capacitor to ground. Its read access was 3.0% (ss) and 5.0%
+(fs) shorter than the extracted macro's, while the other corners agreed
+within 0.2%. The difference was all in the stage from sense enable to data
+out: 0.66 ns in the deck against 0.77 to 0.92 ns in the macro at fs. In the
+extraction 2.39 fF of a bit line's 12.06 fF couple to its pair and 3.05 fF
+to the next column's other line, so the falling line pulls the high one
+down, and at cold the input pair has little overdrive to spare. The deck
+now couples each line to its pair and to its neighbour with the extracted
+values, and reads the checkerboard as the ``read_access`` bench does. The
+model then agrees within 0.7% at every corner (``model`` bench, CI). With
+every column reading 1, each high line has both its neighbours falling,
+and the same deck gives 0.27 ns more at fs (single run, not run on the
+extracted macro).

@@ -26,14 +26,18 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - high
      - Binary-weighted taps of equal MIM load units on a fixed two-cell
        pull-down.
-     - ``replica_taps`` at tt, ss and fs cold: delay steps are equal (20 and
-       36 ps a code at tt and ss), but the main bit line is fully discharged
-       at every code, so a step adds under 17 mV. The split at the applied
-       code 4 is above 800 mV at every corner (``read_access``, extracted).
+     - ``replica_taps``: delay steps of 13 to 17 ps a code at tt, and
+       project row ``replica_tap_steps`` (smallest over largest step at
+       least 0.5, tt) with a planted fault that leaves one unit out of tap
+       1. The main bit line is fully discharged at every code, so a step
+       adds under 17 mV. The split at the trimmed code is above 800 mV at
+       every corner (``read_access``, extracted).
        Project row ``bitline_split_code0`` (at least 100 mV at code 0, ss
-       and fs cold, extracted): 872 and 853 mV. Single runs at code 0 give
-       1142, 1407 and 1406 mV at tt, ff and sf. Code 7 is not run, and the
-       model's table of codes 0 and 7 waits for the model. Listed.
+       and fs cold, extracted): 872 and 853 mV (CI). The
+       ``model`` bench prints the first passing and kept codes and the split
+       and write margin at codes 0 and 7 at every corner (datasheet,
+       section 7): code 0 passes and code 1 is kept everywhere. The logic
+       bench makes each code in turn the first to pass.
    * - DR2
      - The sense-amplifier pair is starved at cold and 1.62 V.
      - high
@@ -65,7 +69,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - pfet_01v8 precharge of the replica to VDDH, detector near 0.4 VDDH,
        ``rdone`` gated by the replica word line.
      - ``replica_trip``: 0.92 to 1.16 V of margin at all five corners, and
-       ``rdone`` under 2 mV through 1 us of idle at ff. Every read deck fails
+       ``rdone`` under 2 mV through 1 us of idle at ff. The detector's nfet
+       now has a footer gated by ``en``, because its floating input settles
+       near the trip in a long idle at cold: 1082 mV of margin at ss. Every read deck fails
        unless sense enable rises after the word line. ``idle_leakage`` holds
        data out through 60 us of idle at ff, 125 C.
    * - DR6
@@ -79,12 +85,24 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - One reset cannot keep the trim.
      - high
      - Two resets in the trim search.
-     - The trim logic is not built yet. Listed.
+     - Logic bench (``logic``, Icarus): warm reset after the trim (code,
+       flags and memory kept, next host read served), warm reset during the
+       search (restarts, right code), power-on reset during the search, and
+       a host write during the search (held until ``trim_done``). The reset
+       test drives both resets in six orders and counts unknown output bits:
+       0. Planted fault: the kept code without its extra step, caught by
+       the logic bench.
    * - DR8
      - The trim logic's outputs race the macro's input latches.
      - medium
      - Launch every macro input on the falling clock edge.
-     - The trim logic and its flow are not built yet. Listed.
+     - The logic bench checks that every macro input changes only on a
+       falling edge. ``flow`` constrains the outputs to the macro with a
+       setup of 1.5 ns and a hold of 1.0 ns at its pins (design values, not
+       characterised) and times the routed logic at the slow and fast
+       corners with a 5% derate: worst hold slack 0.27 ns (slow) and
+       0.098 ns (fast), CI. No gate-level run of the routed netlist
+       against the model was made.
    * - DR9
      - The kit's fs and sf skew opposite to their names.
      - medium
@@ -100,22 +118,29 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The search waits for ``vddl_ok``, and a re-trim can be requested.
      - ``power_up`` at tt, each supply first: peak 0.169 mA on VDDH and
        0.041 mA on VDDL, every idle row at 700 mV, row 5 written and read
-       (schematic, before the extracted array). Project rows at tt. The trim
-       logic is not built yet. Listed.
+       (schematic, before the extracted array), and 0.135 mA and 0.032 mA
+       with the present deck (extracted). Project rows at tt. Logic bench:
+       VDDL good 5 us after reset gives the normal code with ``trim_fail``
+       low, and no row is written before ``vddl_ok``.
    * - DR11
      - The leakage allowances did not reach a ratio of 3.
      - medium
      - Cell k measured first, replica cells on a switched supply, hvt
        periphery pfets, long header.
-     - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio 5.98.
-       The macro bench does not yet split the array, periphery and switch
-       parts. Listed.
+     - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio
+       5.88 (CI). The ``model`` bench prints the array, switch
+       and periphery parts of the idle power in both states at every corner
+       from its block runs (datasheet, section 5.2).
    * - DR12
      - The longest deck alone exceeded 30 minutes.
      - medium
      - Explicit maximum step, back-to-back accesses, only needed nodes
        saved, KLU.
      - CPU time of every deck at typical is in the README's results table.
+       The characterisation in the ``model`` bench (timing, replica and
+       leakage decks) took 42 to 50 s a corner in CI, within the one minute
+       planned. The clean-clone ``.ci/run`` took 23 minutes of wall time on
+       eight cores and 137 minutes of CPU time.
    * - DR13
      - The footer sits at threshold when cold.
      - low
@@ -136,8 +161,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The replica's bit-line, word-line and ``vcell`` wiring are set from
        the extracted array (12.1, 14.8 and 25.0 fF).
      - Every macro bench runs on the extracted array. ``read_access`` at ss
-       cold, extracted: 834 mV split at code 4. Code 0 is not run on the
-       macro yet. Listed.
+       cold, extracted: 875 mV at the trimmed code and 872 mV
+       at code 0 (CI). The model's timing deck takes the bit-line coupling
+       to its pair and to the next column from the extraction too.
    * - DR16
      - Sense enable fires while the word line is open, and kickback pulls
        the read row's ``vcell`` to 82% of VDDH.
@@ -177,10 +203,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The tap cannot move the ``vcell`` level at which the word line opens.
      - medium
      - That level is held with a fixed margin of 5% over the 90% rule.
-     - ``vcell_at_word_line`` at code 4 on the extracted array, and project
+     - ``vcell_at_word_line`` at the trimmed code on the extracted array, and project
        row ``vcell_at_word_line_code0`` at code 0 at ss and fs cold
-       (100.1% at both, extracted). The logic case waits for the trim logic.
-       Listed.
+       (100.1% and 100.0%, extracted, CI). The search writes the
+       checkerboard at each code, and the logic bench's case with code-0 and
+       code-1 writes failing keeps code 3 with ``trim_fail`` low.
    * - DR21
      - The 90% rule cannot hold while a whole row flips.
      - medium
@@ -214,8 +241,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
        low.
      - ``no_vddl``: with ``rrdv_en`` low and the VDDL pin left open, rows 0
        and 15 are written and read (64 bits) and the other 224 bits are kept,
-       at tt and at ss, -40 C, 1.62 V. The trim logic and model are not built
-       yet. Listed with the rule.
+       at tt and at ss, -40 C, 1.62 V. The trim search starts when
+       ``vddl_ok`` is high or ``rrdv_en`` is low, and the logic bench's
+       reference-mode case (``rrdv_en`` low, VDDL absent) gives the normal
+       code. The model marks idle rows unknown only while ``rrdv_en`` is
+       high and VDDL is below 0.63 V.
    * - R2
      - No configuration checks the drawn array for DRC and LVS, so wells of
        two rows drawn too close would pass every row.
