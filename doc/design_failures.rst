@@ -397,7 +397,11 @@ drew 0.34 uA from VDDH, about 6000 times its real leakage, while the currents
 stayed flat enough to pass the settle check. The cells and the latch are
 now held by ``.ic`` through the operating point, and the deck refuses to
 print a current when a cell or the latch ends with its two nodes closer than
-half the cell supply or 80% of VDDH. The same deck had first given the cells
+half the cell supply or 80% of VDDH. The first form of that check named the
+deck's parameters, which do not reach ngspice's control block, so ngspice
+only warned that the vector was missing and the check never ran (seen in the
+CI run of commit 7e83d5c). It now reads the supplies from their nodes, and a
+run of a command bench fails on that warning as on an error. The same deck had first given the cells
 VDDH on their high node in the retention state, so the node discharged into
 the 0.70 V source through the whole window. Its initial level now follows
 the state. At ss, -40 C the cells' current then drifted by 2 pA between two

@@ -85,7 +85,7 @@ xrep en wle pre t0 t1 t2 rrdv_l vok rdone wloff vper vrepl 0 ninrow_replica
 * more current than the leakage into the floating nodes at 25 C and below.
 .options method=gear gmin=1e-15
 .save i(vcells) i(vcolumn) i(vswh) i(vswl) i(vper) i(vrepl)
-.save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xcol.q) v(xcol.xsa.qb)
+.save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xcol.q) v(xcol.xsa.qb) v(vcells) v(vcol)
 
 * --------------------------------------------------------------------------
 * Figures
@@ -106,12 +106,6 @@ while state lt 2
   reset
   tran 0.5n 40n
   let parts = vector(6)
-  let parts[0] = -i(vcells)
-  let parts[1] = -i(vcolumn)
-  let parts[2] = -i(vswh)
-  let parts[3] = -i(vswl)
-  let parts[4] = -i(vper)
-  let parts[5] = -i(vrepl)
   let k = 0
   let settled = 1
   while k lt 6
@@ -143,10 +137,16 @@ while state lt 2
     let parts[k] = second*1e6
     let k = k + 1
   end
-  let cell = abs(v(xc0.q)[length(v(xc0.q))-1] - v(xc0.qb)[length(v(xc0.q))-1]) + 0
-  let cell = min(cell, abs(v(xc1.q)[length(v(xc1.q))-1] - v(xc1.qb)[length(v(xc1.q))-1]))
-  let latch = abs(v(xcol.q)[length(v(xcol.q))-1] - v(xcol.xsa.qb)[length(v(xcol.q))-1])
-  if cell lt 0.5*vddl or latch lt 0.8*vdd
+
+* Parameters do not reach the control block, so the supplies are read from
+* their nodes.
+  let last = length(time) - 1
+  let cell0 = abs(v(xc0.q)[last] - v(xc0.qb)[last])
+  let cell1 = abs(v(xc1.q)[last] - v(xc1.qb)[last])
+  let latch = abs(v(xcol.q)[last] - v(xcol.xsa.qb)[last])
+  let cells = v(vcells)[last]
+  let column = v(vcol)[last]
+  if cell0 lt 0.5*cells or cell1 lt 0.5*cells or latch lt 0.8*column
     echo a cell or the output latch is unresolved in state $name
     let settled = 0
   end

@@ -83,6 +83,12 @@ def test_params_are_replaced_and_dropped():
     assert decks.set_params(line, {}, {"vdd", "vddl", "tapcode"}) == ""
 
 
+def test_logs_with_errors_or_missing_vectors_fail():
+    assert not decks.failed("i_cells_ua_rrdv = 6.8E-05\nNote: No compatibility mode selected!\n")
+    assert decks.failed("Error: measure  tq0  :  out of interval\n")
+    assert decks.failed("Warning from checkvalid: vector vddl is not available or has zero length.\n")
+
+
 def test_corner_values_take_at_parameters(monkeypatch, tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.param vdd=1.8 vddl_first=1 tapcode=4\n")

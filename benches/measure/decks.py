@@ -120,9 +120,16 @@ def run(deck, folder, values=None, name="run"):
         result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if result.returncode != 0 or failed(text):
         raise MeasureError(f"ngspice failed on {source}, see {log}")
     return figures(text)
+
+
+def failed(text):
+    """An ngspice log with an error, or a control-block expression that named
+    a vector that does not exist, which ngspice only warns about."""
+    return bool(re.search(r"^\s*error|vector \S+ is not available|no such vector", text,
+                          re.IGNORECASE | re.MULTILINE))
 
 
 def figures(text):
