@@ -112,12 +112,18 @@ def transistor(bench, code, folder, post):
 
 
 def fixed_code():
+    """The code that the run pins, or None. signoff hands a whole number from
+    the command line as a float ('1.0'), so that form is taken too."""
     setting = os.environ.get("SIGNOFF_TAPCODE")
     if setting is None:
         return None
-    if setting not in [str(code) for code in range(8)]:
+    try:
+        value = float(setting)
+    except ValueError:
+        value = None
+    if value is None or value != int(value) or int(value) not in range(8):
         raise MeasureError(f"SIGNOFF_TAPCODE is {setting!r}, not a code from 0 to 7")
-    return int(setting)
+    return int(value)
 
 
 # --------------------------------------------------------------------------

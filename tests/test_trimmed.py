@@ -107,6 +107,17 @@ def test_fixed_code_must_be_a_code(monkeypatch):
         trimmed.fixed_code()
 
 
+def test_fixed_code_from_the_command_line(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TAPCODE", "1.0")
+    assert trimmed.fixed_code() == 1
+    monkeypatch.setenv("SIGNOFF_TAPCODE", "7.0")
+    assert trimmed.fixed_code() == 7
+    for setting in ("1.5", "-1.0", "8.0", "one", ""):
+        monkeypatch.setenv("SIGNOFF_TAPCODE", setting)
+        with pytest.raises(MeasureError):
+            trimmed.fixed_code()
+
+
 # --------------------------------------------------------------------------
 # Search log and agreement
 # --------------------------------------------------------------------------
