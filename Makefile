@@ -9,17 +9,21 @@ CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gds macro model logic flow test unit signoff pending blocks crossings plots clean
+.PHONY: all build gds macro model logic flow energy test unit signoff pending blocks crossings plots idle-table clean
 
 all: build gds
 
 # --------------------------------------------------------------------------
 # Generated sources
 # --------------------------------------------------------------------------
-build:
+# The replica's wiring is read from the extraction of the drawn array, so a
+# change of the array reaches the replica and shows here as a changed file.
+build: gds
 	$(PYTHON) spice/gen_array.py
 	$(PYTHON) benches/measure/pattern.py
-	git diff --exit-code -- spice/ninrow_array.sp benches/stim || \
+	signoff extract signoff/ninrow_array.toml ninrow_array --out build/extract > /dev/null
+	$(PYTHON) spice/gen_replica_wiring.py build/extracted/ninrow_array.spice
+	git diff --exit-code -- spice/ninrow_array.sp spice/ninrow_replica_wiring.sp benches/stim || \
 	    { echo "generated files differ from the committed ones"; exit 1; }
 
 # --------------------------------------------------------------------------
@@ -77,6 +81,12 @@ blocks: gds
 	done
 
 # --------------------------------------------------------------------------
+# Energy of a write and read pair by block and net, at typical
+# --------------------------------------------------------------------------
+energy: gds
+	signoff sim signoff/ninrow.toml energy --corner $(TT) --out build/energy -j 1
+
+# --------------------------------------------------------------------------
 # Block benches at the crossing corners, recorded
 # --------------------------------------------------------------------------
 # The crossing corners are those of their own configuration, outside
@@ -104,6 +114,27 @@ crossings: gds
 	    done; \
 	done
 	$(PYTHON) benches/measure/crossings.py $(CROSSINGS_CONFIG) build/crossings $(CROSSINGS_RECORD)
+
+# --------------------------------------------------------------------------
+# Idle power from a settled start against the model, recorded
+# --------------------------------------------------------------------------
+# Every locked corner at 25 C and at 125 C, each run about 1.3 minutes of
+# one thread at tt 25 C and at ff 125 C.
+IDLE_TEMPS  := 25 125
+IDLE_RECORD := doc/idle_power.rst
+
+idle-table: gds
+	@rm -rf build/idle
+	@mkdir -p build/idle
+	@for corner in $(ALL); do \
+	    for temp in $(IDLE_TEMPS); do \
+	        out=build/idle/$$corner.t$$temp; \
+	        echo "== idle_settled $$corner $$temp C"; \
+	        signoff sim signoff/ninrow.toml idle_settled --corner $$corner --at temp=$$temp --out $$out -j 1 \
+	            > $$out.txt 2>&1 || echo "   run failed, see $$out.txt"; \
+	    done; \
+	done
+	$(PYTHON) benches/measure/idle_table.py signoff/ninrow.limits.toml build/idle $(IDLE_RECORD)
 
 # --------------------------------------------------------------------------
 # Plots of the datasheet, drawn from their own runs

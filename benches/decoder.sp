@@ -52,7 +52,7 @@ rrrdv  rrdv_src  rrdv_en 500
 xdec a0 a1 a2 a3 en wle rrdv_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7 vsel_n8 vsel_n9 vsel_n10 vsel_n11 vsel_n12 vsel_n13 vsel_n14 vsel_n15
-+ vddh 0 ninrow_rowdec
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3 vddh 0 ninrow_rowdec
 
 * One row as the decoder sees it: the 32 pass gates and wire on wl, and the
 * supply switch on vsel_n. The pass gates' source and drain are grounded, so

@@ -5,6 +5,7 @@ Replica precharge level, detector trip and idle hold
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 vddl=0.7
 .include ../spice/ninrow_replica.sp
+.include ../spice/ninrow_wires.sp
 
 * --------------------------------------------------------------------------
 * Supplies

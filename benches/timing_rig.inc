@@ -50,12 +50,16 @@ xctrl clk ce we hi 0 hi 0
 + din0 dodd din0 dodd din0 dodd din0 dodd din0 dodd din0 dodd din0 dodd din0 dodd
 + tap0 tap1 tap2 hi vok rdone wloff a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ t0 t1 t2 en wle pre wen se rrdv vddc 0 ninrow_ctrl
++ t0 t1 t2 en wle pre wen se rrdv clk_n clk_b dclk_n dclk_b vddc 0 ninrow_ctrl
 xdec a0 a1 a2 a3 en wle rrdv
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7 vsel_n8 vsel_n9 vsel_n10 vsel_n11 vsel_n12 vsel_n13 vsel_n14 vsel_n15
-+ vddc 0 ninrow_rowdec
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3 vddc 0 ninrow_rowdec
 xrep en wle pre t0 t1 t2 rrdv vok rdone wloff vddc vddl 0 ninrow_replica
+xwires clk_n clk_b dclk_n dclk_b en pre wen se wle rrdv a0 a1 a2 a3
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ t0 t1 t2 vok rdone wloff 0 ninrow_wires
 
 * --------------------------------------------------------------------------
 * Row 5 and the columns

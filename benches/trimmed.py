@@ -9,9 +9,12 @@ A run whose corner sets tapcode takes that code and runs no search.
 Usage: trimmed.py BENCH [POST ...]   benches/BENCH.sp, then the POST command
        trimmed.py --model            the model bench: its figures at codes 0
                                      and 7 and at the kept code, and its read
-                                     access against the extracted transistors
+                                     access against the extracted macro's
+                                     checkerboard reads
        trimmed.py --idle             the model's idle power from the leakage
                                      runs alone, for sweeps outside CI
+       trimmed.py --settled          idle power of the extracted macro from a
+                                     settled start, beside the model's
 """
 
 import os
@@ -25,11 +28,16 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import decks  # noqa: E402
+import settled  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 SEARCH = ["rtl/ninrow_trim.sv", "model/ninrow_model.sv", "benches/trim_search.sv"]
 IDLE = ["model/ninrow_model.sv", "benches/idle_power.sv"]
+IDLE_FIGURES = ["idle_power_rrdv_uw", "idle_power_vddh_uw", "idle_power_ratio"]
 ACCESS_POST = "python3 benches/measure/access.py"
+# The model characterises the checkerboard read, so its access is compared
+# with that pattern's and not with the worst over the patterns.
+MODEL_ACCESS = "t_access_checker_ns"
 
 
 # --------------------------------------------------------------------------
@@ -71,10 +79,10 @@ def search_figures(text):
     return found
 
 
-def error_pct(model, transistor):
-    """Model access time against the transistors', as a share of the latter."""
+def error_pct(model, transistor, what="transistor access time"):
+    """A model figure against the transistors', as a share of the latter."""
     if transistor <= 0:
-        raise MeasureError(f"transistor access time {transistor:g} ns is not positive")
+        raise MeasureError(f"{what} {transistor:g} is not positive")
     return 100 * abs(model - transistor) / transistor
 
 
@@ -143,24 +151,47 @@ def model_bench(folder):
     found = search(folder, leakage=True)
     code = int(found["kept_code"])
     printed = decks.figures(transistor("read_access", code, folder, ACCESS_POST))
-    if "t_access_ns" not in printed:
-        raise MeasureError("the transistor read printed no t_access_ns")
-    measured = printed["t_access_ns"]
+    if MODEL_ACCESS not in printed:
+        raise MeasureError(f"the transistor read printed no {MODEL_ACCESS}")
+    measured = printed[MODEL_ACCESS]
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"transistor_access_ns = {measured:.6g}")
+    print(f"{MODEL_ACCESS} = {measured:.6g}")
     print(f"access_error_pct = {error_pct(found['access_ns'], measured):.4g}")
 
 
-def idle_bench(folder):
+def model_idle(folder):
+    """The model's idle figures at this corner, from its leakage runs."""
     params = folder / "model.params"
     characterise.write(characterise.characterise(folder / "characterise", timing=False), params)
     text = icarus(IDLE, params, folder, "idle")
     found = decks.figures(text)
-    if "FATAL" in text or "idle_power_ratio" not in found:
-        raise MeasureError(f"the idle power bench printed no figures, see {folder / 'idle.log'}")
-    for name, value in found.items():
+    missing = [name for name in IDLE_FIGURES if name not in found]
+    if "FATAL" in text or missing:
+        raise MeasureError(f"the idle power bench printed no {', '.join(missing) or 'figures'}, see {folder / 'idle.log'}")
+    return found
+
+
+def idle_bench(folder):
+    for name, value in model_idle(folder).items():
         print(f"{name} = {value:.6g}")
+
+
+def settled_bench(folder):
+    """Idle power of the extracted macro from a settled start, with the
+    model's beside it and the model's error in each state."""
+    decks.run(ROOT / "benches" / "idle_settled.sp", folder)
+    measured = settled.measure(folder)
+    found = model_idle(folder / "model")
+    model = {"power_rrdv_nw": found["idle_power_rrdv_uw"] * 1e3, "power_vddh_nw": found["idle_power_vddh_uw"] * 1e3,
+             "power_ratio": found["idle_power_ratio"]}
+    for name, value in measured.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in model.items():
+        print(f"model_{name} = {value:.6g}")
+    for state in settled.STATES:
+        name = f"power_{state}_nw"
+        print(f"model_error_{state}_pct = {error_pct(model[name], measured[name], f'transistor {name}'):.4g}")
 
 
 def main(argv):
@@ -173,6 +204,8 @@ def main(argv):
             model_bench(folder)
         elif argv[1] == "--idle":
             idle_bench(folder)
+        elif argv[1] == "--settled":
+            settled_bench(folder)
         else:
             trimmed_bench(argv[1], " ".join(argv[2:]), folder)
     except MeasureError as error:

@@ -8,6 +8,7 @@ Ninrow write pulse against the slowest cell flip
 .include ../spice/ninrow_rowdec.sp
 .include ../spice/ninrow_replica.sp
 .include ../spice/ninrow_column.sp
+.include ../spice/ninrow_wires.sp
 .param tapcode=0
 * wiring of the extracted array, and the data of the odd columns
 .param cbl=12.1f cpair=2.39f cnext=3.05f cwl=14.8f cvcell=25.0f dodd=1 qodd=0

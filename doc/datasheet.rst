@@ -183,12 +183,13 @@ extracted wiring, CI).
 
 The read access depends on the data pattern. The ``read_access`` bench
 reads the checkerboard and its inverse, so each high bit line has one
-falling neighbour (its pair). When every column reads the same word, each
-high line also has the next column's low line beside it. A single run of
-the model's timing deck with every column reading 1 gave 0.27 ns more from
-sense enable to data out at fs, -40 C (1.08 against 0.81 ns, schematic
-periphery with the extracted coupling), which would give about 3.4 ns of
-access there. That pattern was not run on the extracted macro.
+falling neighbour (its pair), and then all ones and all zeros, so each high
+line also has the next column's low line beside it. It prints the access
+and split of each pattern, and the access and split that the limits judge
+are the worse of the two. The table above holds the checkerboard figures.
+At ss, -40 C, 1.62 V and code 1 the same-word reads give 4.058 ns and
+818 mV, against 3.956 ns and 875 mV for the checkerboard (``read_access``,
+extracted).
 
 The plot below shows a write of row 15 and two reads at ss, -40 C, 1.62 V.
 
@@ -261,9 +262,8 @@ macro: 5.88 (7.79 uW against 1.33 uW,
 ``idle_leakage`` bench, extracted, CI), against at least 3 and the stretch
 goal of 5. The model gives 1315 and 7782 nW there
 (``idle_model`` run of ``make plots``). At 25 C and 125 C at tt and 1.8 V
-the model gives the figures below, because a transistor bench would take far
-too long to settle its floating bit lines at 25 C (``idle_model`` runs of
-``make plots``, model).
+the model gives the figures below (``idle_model`` runs of ``make plots``,
+model).
 
 ================  ============  ============  =====
 Condition         Rows at VDDL  Rows at VDDH  Ratio
@@ -279,6 +279,16 @@ ff, 125 C, 1.8 V  1310          7780          5.92
 
    Idle power against temperature in both states, model (``idle_model``
    runs of ``make plots``).
+
+The ``idle_settled`` bench checks the model against the extracted macro.
+Every cell and output latch is set by ``.ic`` through the operating point,
+which places the floating bit lines at their leakage balance, and gmin is
+1e-15 S as in the model's leakage deck. At tt_025C_1v80 the macro draws
+1.452 nW with rows at VDDL and 8.588 nW with every row at VDDH (ratio 5.92),
+and the model is within 0.6% and 0.1% of these (``idle_settled``, extracted,
+CI, limit 10% in each state). At ff_125C_1v98 the macro draws 1392 and
+9968 nW, within 0.7% and 0.1% of the model. ``make idle-table`` runs every
+corner at 25 C and 125 C and writes ``doc/idle_power.rst``.
 
 6. Hold and read margins
 ========================
@@ -340,7 +350,8 @@ the model's required input is low at ff, where the split still exceeds it
 many times over.
 
 The table below compares the model's read access with the extracted macro's
-at the kept code (``model`` bench, CI).
+checkerboard access at the kept code (``model`` bench, CI). The model
+characterises the checkerboard, so the same-word reads are not compared.
 
 ============  ==========  ==========  =========
 Corner        Model (ns)  Macro (ns)  Error (%)

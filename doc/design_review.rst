@@ -6,7 +6,9 @@ The architecture ("Ninrow architecture") was reviewed against the
 specification before design work, by working concrete cases through it, and
 was then fixed. A second reading of the architecture against the
 specification added three cases (R1 to R3), and a review of the first
-circuit added DR16 to DR23. The table below lists every finding, its
+circuit added DR16 to DR23. A review of the drawn macro's figures added
+DR24 to DR32, and a review of the retention rail generator's plan DR33 to
+DR37. The table below lists every finding, its
 severity, the fix or the reason for none, and the test or run that covers it.
 "Not run" and "not built" mean exactly that, and each such item stands in
 ``signoff/pending``. Figures are from the schematic unless they are marked extracted.
@@ -231,6 +233,92 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The pin table states at least 100 fC an access.
      - ``rw_power`` prints ``vddl_current_ua``: 4.97 uA returned into VDDL at
        tt (schematic, before the extracted array).
+   * - DR24
+     - The model's access is a sum of stage delays taken from one
+       transistor run of the whole periphery, so it compares two runs of the
+       same netlist.
+     - medium
+     - Each stage is to be characterised in a run of its own block and
+       composed in the model. This belongs to later work on the model.
+     - Not built. The model bench compares the model with the extracted
+       macro at the kept code on the checkerboard (``model``), and the
+       composed model stands in ``signoff/pending``.
+   * - DR25
+     - The periphery carries no wire load, although its nets run 42 to 60 um
+       along the array.
+     - medium
+     - ``spice/ninrow_wires.sp`` puts an estimated load on every periphery
+       net that runs along or across the array, from the lengths of a
+       floorplan around the drawn array and 0.20 fF/um.
+     - ``read_access``, ``rw_power`` and the ``model`` bench run with the
+       loads at every corner where they run (CI). The loads alone raised
+       ``rw_power`` from 226.0 to 241.9 uW at tt (design failure notes,
+       section 17).
+   * - DR26
+     - The tap has nothing to trim at 16 rows, and a failure note named a
+       pending row that does not exist.
+     - medium
+     - The datasheet states why every code passes and what the tap still
+       sets, and the note is corrected. The search keeps its rule.
+     - The ``model`` bench's table of codes 0 and 7 at every corner
+       (datasheet, section 7).
+   * - DR27
+     - VDDL takes back 170 to 178 fC an access, not 100.
+     - medium
+     - The datasheet states the charge returned an access, the power at
+       each pin and what a rail that cannot sink does.
+     - ``rw_power`` prints ``vddl_charge_fc``, ``vddh_power_uw`` and
+       ``vddl_power_uw`` (CI). The generator's burst row belongs to later
+       work.
+   * - DR28
+     - The checkerboard hides the worst read pattern.
+     - low
+     - ``read_access`` also reads the same word in every column (all ones,
+       then all zeros), and its access and split take the worse pattern.
+     - ``read_access`` at all five corners (CI), which prints each
+       pattern's access and split.
+   * - DR29
+     - The replica's wiring is typed in.
+     - low
+     - ``spice/gen_replica_wiring.py`` writes it from the extraction of the
+       drawn array at build time, and ``make build`` fails when the
+       committed file differs.
+     - Run once outside CI: the layout script with the column pitch
+       widened from 2.64 to 3.04 um, extracted by ``signoff extract``,
+       moved the replica's bit-line, word-line and cell-supply wiring from
+       12.07, 14.81 and 25.01 fF to 11.45, 15.89 and 27.72 fF. The
+       generator has its own tests (``tests/test_replica_wiring.py``).
+   * - DR30
+     - Idle power at 25 C came from the model alone.
+     - low
+     - ``idle_settled`` runs the extracted macro from a settled start
+       (``.ic`` on every cell and output latch, gmin of 1e-15) in both
+       states, beside the model.
+     - Project rows ``idle_model_rrdv`` and ``idle_model_vddh`` (model
+       within 10% in each state) at tt and 25 C (CI); ``make idle-table``
+       writes the datasheet's table at every corner at 25 and 125 C.
+   * - DR31
+     - ``--at tapcode=1`` reaches the trimmed bench as '1.0', which it
+       refused.
+     - low
+     - A whole number written as a float is accepted.
+     - ``tests/test_trimmed.py``: '1.0' and '7.0' pass, '1.5', '8.0' and a
+       word fail.
+   * - DR32
+     - Access power is over its limit, with the energy split by block.
+     - high
+     - The energy is bought back with the read access's slack, against the
+       block budget of the plan.
+     - ``energy`` (``make energy``, tt, no row) prints the energy of a
+       write and read pair by block and net, and ``rw_power`` at tt with
+       the wire loads judges the row (design failure notes, section 17).
+   * - DR33 to DR37
+     - The retention rail generator: the returned charge, the ripple and
+       quiescent budget, the order of ``gen_en`` and ``rrdv_en``, a
+       one-sided ``vddl_ok`` and the power at 25 C.
+     - high to medium
+     - Fixed in the generator's plan. The generator belongs to later work.
+     - Not built. The generator and its rows stand in ``signoff/pending``.
    * - R1
      - With VDDL absent and ``rrdv_en`` low, a trim search that waits for
        ``vddl_ok`` never starts, so every host request hangs.

@@ -7,6 +7,7 @@ Ninrow model characterisation: idle leakage of each block in both states
 .include ../spice/ninrow_ctrl.sp
 .include ../spice/ninrow_rowdec.sp
 .include ../spice/ninrow_replica.sp
+.include ../spice/ninrow_wires.sp
 .include ../spice/ninrow_column.sp
 * rrdv=1: idle rows at VDDL; rrdv=0: every row held at VDDH
 .param rrdv=1
@@ -73,12 +74,12 @@ xctrl 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 rrdv vok rdone wloff a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ t0 t1 t2 en wle pre wen se rrdv_l vper 0 ninrow_ctrl
++ t0 t1 t2 en wle pre wen se rrdv_l clk_n clk_b dclk_n dclk_b vper 0 ninrow_ctrl
 xdec a0 a1 a2 a3 en wle rrdv_l
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7
 + vsel_n8 vsel_n9 vsel_n10 vsel_n11 vsel_n12 vsel_n13 vsel_n14 vsel_n15
-+ vper 0 ninrow_rowdec
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3 vper 0 ninrow_rowdec
 xrep en wle pre t0 t1 t2 rrdv_l vok rdone wloff vper vrepl 0 ninrow_replica
 
 * ngspice puts gmin across every junction, and its default of 1e-12 S carries

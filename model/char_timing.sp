@@ -8,6 +8,7 @@ Ninrow model characterisation: access stages at tap code 0
 .include ../spice/ninrow_rowdec.sp
 .include ../spice/ninrow_replica.sp
 .include ../spice/ninrow_column.sp
+.include ../spice/ninrow_wires.sp
 .param tapcode=0
 * The wiring loads are replaced by those of the extracted array before a run.
 .param cbl=12.1f cpair=2.39f cnext=3.05f cwl=14.8f cvcell=25.0f

@@ -6,6 +6,7 @@
 .include ninrow_replica.sp
 .include ninrow_array.sp
 .include ninrow_column.sp
+.include ninrow_wires.sp
 
 .subckt ninrow clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
@@ -17,13 +18,13 @@ xctrl clk ce we addr0 addr1 addr2 addr3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + tap0 tap1 tap2 rrdv_en vok rdone wloff a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ t0 t1 t2 en wle pre wen se rrdv vddh vss ninrow_ctrl
++ t0 t1 t2 en wle pre wen se rrdv clk_n clk_b dclk_n dclk_b vddh vss ninrow_ctrl
 
 * rows
 xrowdec a0 a1 a2 a3 en wle rrdv
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7 vsel_n8 vsel_n9 vsel_n10 vsel_n11 vsel_n12 vsel_n13 vsel_n14 vsel_n15
-+ vddh vss ninrow_rowdec
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3 vddh vss ninrow_rowdec
 
 * replica
 xreplica en wle pre t0 t1 t2 rrdv vok rdone wloff vddh vddl vss ninrow_replica
@@ -53,5 +54,11 @@ xcolumn12 bl12 blb12 pre wen se d12 dout12 vddh vss ninrow_column
 xcolumn13 bl13 blb13 pre wen se d13 dout13 vddh vss ninrow_column
 xcolumn14 bl14 blb14 pre wen se d14 dout14 vddh vss ninrow_column
 xcolumn15 bl15 blb15 pre wen se d15 dout15 vddh vss ninrow_column
+
+* periphery wire loads
+xwires clk_n clk_b dclk_n dclk_b en pre wen se wle rrdv a0 a1 a2 a3
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ t0 t1 t2 vok rdone wloff vss ninrow_wires
 
 .ends ninrow

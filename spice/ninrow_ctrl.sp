@@ -7,15 +7,32 @@
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + tap0 tap1 tap2 rrdv_en vok rdone wloff a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ t0 t1 t2 en wle pre wen se rrdv vddh vss
++ t0 t1 t2 en wle pre wen se rrdv clk_n clk_b dclk_n dclk_b vddh vss
 
 * --------------------------------------------------------------------------
 * Clock buffer
 * --------------------------------------------------------------------------
-xck0p clk_n clk   vddh vddh sky130_fd_pr__pfet_01v8     w=3.0 l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 25 latches, pull-up on in idle
-xck0n clk_n clk   vss  vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xck1p clk_b clk_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 25 latches, 2 gates each
-xck1n clk_b clk_n vss  vss  sky130_fd_pr__nfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xck0p clk_n clk   vddh vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 9 latches and 2 gates, on in idle
+xck0n clk_n clk   vss  vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck1p clk_b clk_n vddh vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ 9 latches, 2 gates each
+xck1n clk_b clk_n vss  vss  sky130_fd_pr__nfet_01v8     w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+
+* data latch clock
+* The data latches open in the low phase of a write, and in idle, so that
+* their clock lines along the columns stay still through reads and their
+* state is set while ce is low. The we and ce pins are taken directly, so a
+* read that follows a write may open them for the moment that we takes to
+* fall after the clock edge. d is unused in a read.
+xdcinp  ce_n    ce     vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static in a burst
+xdcinn  ce_n    ce     vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdckap0 dclk_b  clk_n  vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ hvt, off in idle
+xdckap1 dclk_b  we     dcka_s1 vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ not timed
+xdckap2 dcka_s1 ce_n   vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xdckan0 dclk_b  clk_n  dcka_s0 vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1   $ closes the latches at the rising edge
+xdckan1 dcka_s0 we     vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xdckan2 dcka_s0 ce_n   vss     vss  sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+xdckbp  dclk_n  dclk_b vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 16 latches, 2 gates each
+xdckbn  dclk_n  dclk_b vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * --------------------------------------------------------------------------
 * Input latches
@@ -32,22 +49,22 @@ xladdr2  addr2  clk_n clk_b a2    vddh vss ninrow_latch wn=0.63
 xladdr3  addr3  clk_n clk_b a3    vddh vss ninrow_latch wn=0.63
 
 * data
-xldin0   din0   clk_n clk_b d0    vddh vss ninrow_latch
-xldin1   din1   clk_n clk_b d1    vddh vss ninrow_latch
-xldin2   din2   clk_n clk_b d2    vddh vss ninrow_latch
-xldin3   din3   clk_n clk_b d3    vddh vss ninrow_latch
-xldin4   din4   clk_n clk_b d4    vddh vss ninrow_latch
-xldin5   din5   clk_n clk_b d5    vddh vss ninrow_latch
-xldin6   din6   clk_n clk_b d6    vddh vss ninrow_latch
-xldin7   din7   clk_n clk_b d7    vddh vss ninrow_latch
-xldin8   din8   clk_n clk_b d8    vddh vss ninrow_latch
-xldin9   din9   clk_n clk_b d9    vddh vss ninrow_latch
-xldin10  din10  clk_n clk_b d10   vddh vss ninrow_latch
-xldin11  din11  clk_n clk_b d11   vddh vss ninrow_latch
-xldin12  din12  clk_n clk_b d12   vddh vss ninrow_latch
-xldin13  din13  clk_n clk_b d13   vddh vss ninrow_latch
-xldin14  din14  clk_n clk_b d14   vddh vss ninrow_latch
-xldin15  din15  clk_n clk_b d15   vddh vss ninrow_latch
+xldin0   din0   dclk_n dclk_b d0    vddh vss ninrow_latch
+xldin1   din1   dclk_n dclk_b d1    vddh vss ninrow_latch
+xldin2   din2   dclk_n dclk_b d2    vddh vss ninrow_latch
+xldin3   din3   dclk_n dclk_b d3    vddh vss ninrow_latch
+xldin4   din4   dclk_n dclk_b d4    vddh vss ninrow_latch
+xldin5   din5   dclk_n dclk_b d5    vddh vss ninrow_latch
+xldin6   din6   dclk_n dclk_b d6    vddh vss ninrow_latch
+xldin7   din7   dclk_n dclk_b d7    vddh vss ninrow_latch
+xldin8   din8   dclk_n dclk_b d8    vddh vss ninrow_latch
+xldin9   din9   dclk_n dclk_b d9    vddh vss ninrow_latch
+xldin10  din10  dclk_n dclk_b d10   vddh vss ninrow_latch
+xldin11  din11  dclk_n dclk_b d11   vddh vss ninrow_latch
+xldin12  din12  dclk_n dclk_b d12   vddh vss ninrow_latch
+xldin13  din13  dclk_n dclk_b d13   vddh vss ninrow_latch
+xldin14  din14  dclk_n dclk_b d14   vddh vss ninrow_latch
+xldin15  din15  dclk_n dclk_b d15   vddh vss ninrow_latch
 
 * tap code
 xltap0   tap0   clk_n clk_b t0    vddh vss ninrow_latch
@@ -73,10 +90,10 @@ xpreap0 pre_a   ce    vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=
 xpreap1 pre_a   clk_n vddh    vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xprean0 pre_a   ce    prea_s0 vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xprean1 prea_s0 clk_n vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xprebp  pre_b   pre_a vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ taper
-xprebn  pre_b   pre_a vss     vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xprecp  pre_c   pre_b vddh    vddh sky130_fd_pr__pfet_01v8     w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3    $ taper, pull-up on in idle
-xprecn  pre_c   pre_b vss     vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xprebp  pre_b   pre_a vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ taper of about 3, not timed
+xprebn  pre_b   pre_a vss     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xprecp  pre_c   pre_b vddh    vddh sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ taper, pull-up on in idle
+xprecn  pre_c   pre_b vss     vss  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xpredp  pre     pre_c vddh    vddh sky130_fd_pr__pfet_01v8_hvt w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 16 columns, about 100 fF
 xpredn  pre     pre_c vss     vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
@@ -123,14 +140,14 @@ xweip  rd     we_l  vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2
 xwein  rd     we_l  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * Sense enable waits for wloff as well as fired, so it rises only once the
 * word lines are below half swing and the bit lines are cut from the cells.
-xseap0 se_n   fired vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ pull-up on in idle
-xseap1 se_n   en    vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xseap2 se_n   rd    vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xseap3 se_n   wloff vddh   vddh sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xsean3 se_n   wloff sea_s2 vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ timing input, next to the output
-xsean0 sea_s2 fired sea_s0 vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ four in series
-xsean1 sea_s0 en    sea_s1 vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-xsean2 sea_s1 rd    vss    vss  sky130_fd_pr__nfet_01v8     w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xseap0 se_n   fired vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ pull-up on in idle, not timed
+xseap1 se_n   en    vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xseap2 se_n   rd    vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xseap3 se_n   wloff vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xsean3 se_n   wloff sea_s2 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ timing input, next to the output
+xsean0 sea_s2 fired sea_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94   $ four in series, 8 um of driver gates
+xsean1 sea_s0 en    sea_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xsean2 sea_s1 rd    vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xsebp  se     se_n  vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=6.0  l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58  $ 16 sense amplifiers, about 60 fF
 xsebn  se     se_n  vss    vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 

@@ -6,7 +6,7 @@
 .subckt ninrow_rowdec a0 a1 a2 a3 en wle rrdv_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vsel_n0 vsel_n1 vsel_n2 vsel_n3 vsel_n4 vsel_n5 vsel_n6 vsel_n7 vsel_n8 vsel_n9 vsel_n10 vsel_n11 vsel_n12 vsel_n13 vsel_n14 vsel_n15
-+ vddh vss
++ pla0 pla1 pla2 pla3 ph0 ph1 ph2 ph3 vddh vss
 
 * --------------------------------------------------------------------------
 * Address complements

@@ -23,7 +23,7 @@ xseln3 vsel_n rrdv_n vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.
 xwlnp0 wl_n   wle    vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wle last, next to the output
 xwlnp1 wl_n   pla    vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
 xwlnp2 wl_n   ph     vddh   vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND3 pull-up
-xwlnn0 wl_n   wle    wln_s0 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 3-stack pull-down
+xwlnn0 wl_n   wle    wln_s0 vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ 16 of them load wle
 xwlnn1 wln_s0 pla    wln_s1 vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 3-stack pull-down
 xwlnn2 wln_s1 ph     vss    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 3-stack pull-down
 xwldp  wl     wl_n   vddh   vddh sky130_fd_pr__pfet_01v8_hvt w=4.0  l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58  $ 32 pass gates, 15 fF wire

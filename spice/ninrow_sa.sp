@@ -6,26 +6,32 @@
 * input pair and tail
 * L = 0.4 is used because the halo implant raises the threshold at shorter
 * lengths (24 mV lower than L = 0.3 at fs and -40 C). W x L = 1.24 um2 keeps
-* the offset sigma of the pair at 6.9 mV.
+* the offset sigma of the pair at 6.9 mV. A weaker tail lets the tail node
+* rise at ff, so the pair works at a lower overdrive and passes less of the
+* latch mismatch to the input.
 xin0  x0    bl    tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  as=0.899  pd=6.78 ps=6.78 $ offset and overdrive
 xin1  x1    blb   tail vss  sky130_fd_pr__nfet_01v8_lvt w=3.10 l=0.40 ad=0.899  as=0.899  pd=6.78 ps=6.78 $ offset and overdrive
-xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ half of se load, 0.6 ns budget
+xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42 $ offset at ff, 0.6 ns on floating lines at ss
 
 * kickback compensation
 * The bit lines float when se rises, and the pair's channel and drain edges
-* pull the high line down by about 160 mV. Each line carries a MOS capacitor
-* to se, whose channel charge returns about 60 mV as se rises.
-xcm0  se    bl    se   vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.40 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 150 mV overdrive at fs cold
-xcm1  se    blb   se   vss  sky130_fd_pr__nfet_01v8_lvt w=1.00 l=0.40 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ 150 mV overdrive at fs cold
+* pull the high line down by about 150 mV. Each line carries an nfet with its
+* gate on se and its source and drain on the line. As se rises, its overlaps
+* and, at the cold corners, its channel give about 45 mV back. The gate is
+* low while the lines are restored, so it has no channel then and adds
+* little bit-line capacitance.
+xcm0  bl    se    bl   vss  sky130_fd_pr__nfet_01v8_lvt w=1.20 l=0.15 ad=0.348  as=0.348  pd=2.98 ps=2.98 $ 160 mV overdrive at fs cold
+xcm1  blb   se    blb  vss  sky130_fd_pr__nfet_01v8_lvt w=1.20 l=0.15 ad=0.348  as=0.348  pd=2.98 ps=2.98 $ 160 mV overdrive at fs cold
 
 * regenerative latch
-* The kit scales the nfet_01v8 threshold mismatch up by 2.4 at 1/0.15, and at
-* ff the pair passes 0.53 of the latch mismatch to the input. 1.5/0.2 halves
-* that share at a cost of 3.5 fJ a read.
-xln0  out_n out_p x0   vss  sky130_fd_pr__nfet_01v8     w=1.50 l=0.20 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ offset at ff, 0.6 ns at ss
-xln1  out_p out_n x1   vss  sky130_fd_pr__nfet_01v8     w=1.50 l=0.20 ad=0.435  as=0.435  pd=3.58 ps=3.58 $ offset at ff, 0.6 ns at ss
-xlp0  out_n out_p vddh vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no idle drop across it
-xlp1  out_p out_n vddh vddh sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ no idle drop across it
+* At ff the pair passes about half of the latch nfets' threshold mismatch to
+* the input. The kit scales the nfet_01v8 mismatch up by 1.6 at 2.0/0.2,
+* which gives 8.6 mV of threshold sigma against 10.8 mV at 1.5/0.2. Larger
+* or longer nfets raise the share passed to the input.
+xln0  out_n out_p x0   vss  sky130_fd_pr__nfet_01v8     w=2.00 l=0.20 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ offset at ff, 0.6 ns at ss
+xln1  out_p out_n x1   vss  sky130_fd_pr__nfet_01v8     w=2.00 l=0.20 ad=0.58   as=0.58   pd=4.58 ps=4.58 $ offset at ff, 0.6 ns at ss
+xlp0  out_n out_p vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the nfets decide first
+xlp1  out_p out_n vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the nfets decide first
 
 * reset
 xrs0  out_n se    vddh vddh sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -44,9 +50,9 @@ xi1n  reset out_p vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 
 * output latch
 xsn   qb    set   vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ overrides xbp at ss
 xrn   q     reset vss  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ overrides xqp at ss
-xqp   q     qb    vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xqp   q     qb    vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives q high, hvt for idle leakage
 xqn   q     qb    vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
-xbp   qb    q     vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ hvt for idle leakage
+xbp   qb    q     vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only, so xsn wins sooner
 xbn   qb    q     vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds only
 
 .ends ninrow_sa

@@ -15,12 +15,15 @@ def ramp(time, start, low, high, edge=0.1e-9):
     return low + (high - low) * numpy.clip((time - start) / edge, 0, 1)
 
 
-def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.8, dips=None):
+def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.8, dips=None, splits=None,
+          accesses=None):
     """Ideal waves of the read_access sequence; delays[(index, bit)] sets one data-out delay in ns,
-    and dips[index] = (time in ns after the edge, share of VDD) pulls the addressed row's supply down."""
+    splits[index] one read's split in V, and dips[index] = (time in ns after the edge, share of VDD)
+    pulls the addressed row's supply down."""
     dips = dips or {}
     delays = delays or {}
-    accesses = pattern.read_access()
+    splits = splits or {}
+    accesses = accesses or pattern.read_access()
     time = numpy.arange(0, pattern.stop_ns(accesses), 0.01) * 1e-9
     waves = {name: numpy.zeros_like(time) for name in VECTORS}
     waves.update({f"bl{bit}": numpy.full_like(time, 1.2) for bit in range(16)})
@@ -40,9 +43,10 @@ def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.
         if access.write:
             continue
         waves["se"] += ramp(time, rise + se_at * 1e-9, 0, VDD) - ramp(time, rise + 10e-9, 0, VDD)
+        drop = 2 * splits.get(index, split)
         for bit in range(16):
             low = "blb" if (access.word >> bit) & 1 else "bl"
-            waves[f"{low}{bit}"] -= ramp(time, rise + 1e-9, 0, split * 2, 2e-9) - ramp(time, rise + 10e-9, 0, split * 2, 0.1e-9)
+            waves[f"{low}{bit}"] -= ramp(time, rise + 1e-9, 0, drop, 2e-9) - ramp(time, rise + 10e-9, 0, drop, 0.1e-9)
             delay = delays.get((index, bit), 3.0)
             old, new = VDD * ((word >> bit) & 1), VDD * ((access.word >> bit) & 1)
             waves[f"dout{bit}"] = numpy.where(time < rise + delay * 1e-9 - 0.05e-9, waves[f"dout{bit}"],
@@ -51,17 +55,78 @@ def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.
     return time, waves
 
 
+# Reads of the sequence by pattern, and those whose toggled bits are timed
+CHECKER_READS, SAME_READS = (2, 3, 4), (7, 8, 9)
+CHECKER_TIMED, SAME_TIMED = (3, 4), (7, 8, 9)
+
+
+def test_sequence_reads_both_patterns():
+    accesses = pattern.read_access()
+    groups = {index: pattern.read_pattern(access.word) for index, access in enumerate(accesses) if not access.write}
+    assert groups == {**{index: "checker" for index in CHECKER_READS}, **{index: "same" for index in SAME_READS}}
+
+
 def test_known_delay_and_split():
     found = figures(*macro(split=0.15), VDD, pattern.read_access())
     assert found["t_access_ns"] == pytest.approx(3.0, abs=0.02)
     # sense enable crosses half supply 0.05 ns after its ramp starts
     assert found["split_mv"] == pytest.approx(157.5, abs=1)
+    for name in ("checker", "same"):
+        assert found[f"t_access_{name}_ns"] == pytest.approx(3.0, abs=0.02)
+        assert found[f"split_{name}_mv"] == pytest.approx(157.5, abs=1)
+
+
+def test_known_figures_of_each_pattern():
+    delays = {**{(index, bit): 3.4 for index in CHECKER_TIMED for bit in range(16)},
+              **{(index, bit): 3.9 for index in SAME_TIMED for bit in range(16)}}
+    splits = {**{index: 0.12 for index in CHECKER_READS}, **{index: 0.18 for index in SAME_READS}}
+    found = figures(*macro(delays=delays, splits=splits), VDD, pattern.read_access())
+    assert found["t_access_checker_ns"] == pytest.approx(3.4, abs=0.02)
+    assert found["t_access_same_ns"] == pytest.approx(3.9, abs=0.02)
+    # a split of s V crosses 2 s / 2 ns x 0.05 ns lower at sense enable
+    assert found["split_checker_mv"] == pytest.approx(126, abs=1)
+    assert found["split_same_mv"] == pytest.approx(189, abs=1)
+
+
+def test_worst_pattern_in_either_order():
+    # checker worse
+    found = figures(*macro(delays={(4, 5): 4.6, (8, 5): 4.2}, splits={3: 0.11, 9: 0.14}), VDD, pattern.read_access())
+    assert found["t_access_ns"] == found["t_access_checker_ns"] == pytest.approx(4.6, abs=0.02)
+    assert found["t_access_same_ns"] == pytest.approx(4.2, abs=0.02)
+    assert found["split_mv"] == found["split_checker_mv"] == pytest.approx(115.5, abs=1)
+    assert found["split_same_mv"] == pytest.approx(147, abs=1)
+    # same word worse
+    found = figures(*macro(delays={(4, 5): 4.2, (8, 5): 4.6}, splits={3: 0.14, 9: 0.11}), VDD, pattern.read_access())
+    assert found["t_access_ns"] == found["t_access_same_ns"] == pytest.approx(4.6, abs=0.02)
+    assert found["t_access_checker_ns"] == pytest.approx(4.2, abs=0.02)
+    assert found["split_mv"] == found["split_same_mv"] == pytest.approx(115.5, abs=1)
+    assert found["split_checker_mv"] == pytest.approx(147, abs=1)
 
 
 def test_longest_delay_is_taken_in_either_read():
-    for index in (3, 4):
+    for index in CHECKER_TIMED + SAME_TIMED:
         found = figures(*macro(delays={(index, 7): 4.5}), VDD, pattern.read_access())
         assert found["t_access_ns"] == pytest.approx(4.5, abs=0.02)
+
+
+def test_only_toggled_bits_are_timed():
+    # The first same-word read follows 0xAAAA, so only the odd bits fall in it.
+    found = figures(*macro(delays={(7, 3): 4.4}), VDD, pattern.read_access())
+    assert found["t_access_same_ns"] == pytest.approx(4.4, abs=0.02)
+    found = figures(*macro(delays={(7, 2): 4.4, (2, 2): 4.4}), VDD, pattern.read_access())
+    assert found["t_access_ns"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_missing_or_unknown_pattern_fails():
+    checker_only = pattern.read_access()[:5] + [pattern.Access(True, 0, pattern.CHECKER)]
+    with pytest.raises(MeasureError, match="same pattern"):
+        figures(*macro(accesses=checker_only), VDD, checker_only)
+    same_only = pattern.read_access()[5:]
+    with pytest.raises(MeasureError, match="checker pattern"):
+        figures(*macro(accesses=same_only), VDD, same_only)
+    odd = pattern.read_access()[:5] + [pattern.Access(True, 0, 0x1234), pattern.Access(False, 0, 0x1234)]
+    with pytest.raises(MeasureError, match="no read pattern"):
+        figures(*macro(accesses=odd), VDD, odd)
 
 
 def test_sense_before_word_line_fails():
@@ -104,8 +169,15 @@ def test_wrong_word_and_files(corner, capsys):
     assert main(["access.py"]) == 1
     (corner / "access.txt").write_text("1 2 3\n")
     assert main(["access.py"]) == 1
+    (corner / "access.txt").write_text("0 1.8 x 0\n1e-9 1.8 0 0\n")
+    assert main(["access.py"]) == 1
     time, waves = macro()
-    write_wrdata(corner / "access.txt", time, [waves[name] for name in VECTORS])
+    columns = [waves[name] for name in VECTORS]
+    write_wrdata(corner / "access.txt", time, columns[:-1])
+    assert main(["access.py"]) == 1
+    write_wrdata(corner / "access.txt", time, columns)
     assert main(["access.py"]) == 0
     assert capsys.readouterr().out == ("t_access_ns = 3\nsplit_mv = 210\n"
-                                       "vcell_open_min_pct = 100\nvcell_at_wl_pct = 100\n")
+                                       "vcell_open_min_pct = 100\nvcell_at_wl_pct = 100\n"
+                                       "t_access_checker_ns = 3\nt_access_same_ns = 3\n"
+                                       "split_checker_mv = 210\nsplit_same_mv = 210\n")

@@ -100,3 +100,50 @@ def test_address_walk_checks_every_cell():
     assert "\n.ic v(xdut.xarray.xcell_r3_c1_q)={vddl}\n" in text and "_qb)=" not in text
     assert "\n.ic v(xdut.xarray.xcell_r3_c2_q)=0\n" in text
     assert text.count("find v(xdut.xarray.xcell_r") == 512
+
+
+def toggles(accesses, name):
+    """(bit, rising) pairs that the reads of one read pattern toggle, after the first read of the sequence."""
+    found, previous = set(), None
+    for access in accesses:
+        if access.write:
+            continue
+        if previous is not None and pattern.read_pattern(access.word) == name:
+            found |= {(bit, bool((access.word >> bit) & 1)) for bit in range(16)
+                      if (previous >> bit) & 1 != (access.word >> bit) & 1}
+        previous = access.word
+    return found
+
+
+def test_read_access_toggles_every_bit_both_ways_in_each_pattern():
+    accesses = pattern.read_access()
+    every = {(bit, rising) for bit in range(16) for rising in (False, True)}
+    for name in pattern.READ_PATTERNS:
+        assert toggles(accesses, name) == every, name
+    assert pattern.READ_PATTERNS == {"checker": (0xAAAA, 0x5555), "same": (0xFFFF, 0x0000)}
+    assert pattern.read_pattern(0x1234) is None
+
+
+def test_read_access_reads_what_it_wrote():
+    accesses = pattern.read_access()
+    cells = {}
+    for access in accesses:
+        if access.write:
+            cells[access.row] = access.word
+        else:
+            assert cells[access.row] == access.word
+    assert {access.row for access in accesses} == {0, 15}
+    # the closing write keeps the precharge returning after the last read
+    assert accesses[-1].write and not accesses[-2].write
+    assert len(accesses) == 11
+    assert "tstop=240n" in pattern.include("read_access")
+
+
+def test_settled_idle_preload():
+    text = pattern.generated()["idle_settled_preload.inc"]
+    assert "\n.ic v(xdut.xarray.xcell_r0_c1_q)={vcellv}\n" in text
+    assert "\n.ic v(xdut.xarray.xcell_r1_c1_q)=0\n" in text
+    assert text.count("xcell_r") == 256 and "_qb)=" not in text.replace("xsa.qb)=", "")
+    assert "\n.ic v(xdut.xcolumn0.q)=0 v(xdut.xcolumn0.xsa.qb)={vdd}\n" in text
+    assert "\n.ic v(xdut.xcolumn15.q)={vdd} v(xdut.xcolumn15.xsa.qb)=0\n" in text
+    assert pattern.SETTLED_WORD == pattern.idle_leakage()[-1].word

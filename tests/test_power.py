@@ -46,6 +46,24 @@ def test_vddl_current_drawn_is_negative():
     assert found["power_uw"] == pytest.approx(50 * 1.8 + 3 * 0.7, rel=1e-6)
 
 
+def test_known_pin_split_without_the_start():
+    found = figures(*run(50e-6, spike=1e-3, returned=5e-6), VDD, pattern.rw_power())
+    assert found["vddh_power_uw"] == pytest.approx(50 * 1.8, rel=1e-6)
+    assert found["vddl_power_uw"] == pytest.approx(-5 * 0.7, rel=1e-6)
+    assert found["vddh_power_uw"] + found["vddl_power_uw"] == pytest.approx(found["power_uw"], rel=1e-9)
+
+
+def test_known_vddl_charge_per_access():
+    found = figures(*run(50e-6, spike=1e-3, returned=5e-6), VDD, pattern.rw_power())
+    assert found["vddl_charge_fc"] == pytest.approx(5e-6 * 20e-9 * 1e15, rel=1e-6)
+
+
+def test_vddl_drawn_has_positive_power_and_negative_charge():
+    found = figures(*run(50e-6, returned=-3e-6), VDD, pattern.rw_power())
+    assert found["vddl_power_uw"] == pytest.approx(3 * 0.7, rel=1e-6)
+    assert found["vddl_charge_fc"] == pytest.approx(-60.0, rel=1e-6)
+
+
 def test_wrong_read_fails():
     with pytest.raises(MeasureError):
         figures(*run(50e-6, wrong=True), VDD, pattern.rw_power())
@@ -59,11 +77,22 @@ def test_files(corner, capsys):
     time, waves = run(100e-6)
     write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS])
     assert main(["power.py"]) == 0
-    assert capsys.readouterr().out == "power_uw = 178.6\nvddl_current_ua = 2\n"
+    assert capsys.readouterr().out == ("power_uw = 178.6\nvddh_power_uw = 180\nvddl_power_uw = -1.4\n"
+                                       "vddl_current_ua = 2\nvddl_charge_fc = 40\n")
 
 
 def test_missing_vddl_current_fails(corner):
     write_orders(corner, pattern.rw_power())
     time, waves = run(100e-6)
     write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS if name != "i_vddl"])
+    assert main(["power.py"]) == 1
+
+
+def test_garbled_vddl_current_fails(corner):
+    write_orders(corner, pattern.rw_power())
+    time, waves = run(100e-6)
+    write_wrdata(corner / "power.txt", time, [waves[name] for name in VECTORS])
+    text = (corner / "power.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (corner / "power.txt").write_text("\n".join(text) + "\n")
     assert main(["power.py"]) == 1

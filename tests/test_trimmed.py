@@ -142,3 +142,53 @@ def test_error_is_taken_against_the_transistors():
     assert trimmed.error_pct(2.5, 2.0) == pytest.approx(25.0)
     with pytest.raises(MeasureError):
         trimmed.error_pct(2.0, 0.0)
+
+
+# --------------------------------------------------------------------------
+# Model bench and settled idle bench
+# --------------------------------------------------------------------------
+ACCESS_PRINTED = """t_access_ns = 4.151
+split_mv = 114
+vcell_open_min_pct = 97
+vcell_at_wl_pct = 98
+t_access_checker_ns = 3.956
+t_access_same_ns = 4.151
+split_checker_mv = 114
+split_same_mv = 179
+"""
+
+
+def test_model_access_is_compared_with_the_checkerboard(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(
+        SEARCH_LOG.replace("access_ns = 2.3763", "access_ns = 3.7582")))
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: ACCESS_PRINTED)
+    trimmed.model_bench(tmp_path)
+    printed = decks.figures(capsys.readouterr().out)
+    assert printed["t_access_checker_ns"] == pytest.approx(3.956)
+    assert printed["access_error_pct"] == pytest.approx(5.0, abs=0.01)
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post:
+                        ACCESS_PRINTED.replace("t_access_checker_ns", "t_access_other_ns"))
+    with pytest.raises(MeasureError, match="t_access_checker_ns"):
+        trimmed.model_bench(tmp_path)
+
+
+def test_settled_bench_prints_both_sides(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(trimmed.decks, "run", lambda deck, folder, values=None, name="run": {})
+    monkeypatch.setattr(trimmed.settled, "measure", lambda folder: {
+        "power_rrdv_nw": 1.6, "power_vddh_nw": 8.0, "power_ratio": 5.0})
+    monkeypatch.setattr(trimmed, "model_idle", lambda folder: {
+        "idle_power_rrdv_uw": 1.44e-3, "idle_power_vddh_uw": 8.8e-3, "idle_power_ratio": 6.111})
+    trimmed.settled_bench(tmp_path)
+    printed = decks.figures(capsys.readouterr().out)
+    assert printed["model_power_rrdv_nw"] == pytest.approx(1.44)
+    assert printed["model_error_rrdv_pct"] == pytest.approx(10.0)
+    assert printed["model_error_vddh_pct"] == pytest.approx(10.0)
+    assert printed["power_ratio"] == 5.0 and printed["model_power_ratio"] == pytest.approx(6.111)
+
+
+def test_model_idle_without_figures_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(trimmed.characterise, "characterise", lambda folder, leakage=True, timing=True: {})
+    monkeypatch.setattr(trimmed, "icarus", lambda sources, params, folder, name:
+                        "idle_power_rrdv_uw = 0.00144\nidle_power_ratio = 5.9\n")
+    with pytest.raises(MeasureError, match="idle_power_vddh_uw"):
+        trimmed.model_idle(tmp_path)

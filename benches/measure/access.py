@@ -4,16 +4,20 @@
 # ==========================================================================
 """Figures of the read_access bench, from the waveforms that its deck writes.
 
-t_access_ns is the longest delay from the clock's rising edge to a data-out
-bit crossing half supply, over every bit of the reads that toggle every bit.
-split_mv is the smallest bit-line differential, taken in the direction of the
-data, at the moment sense enable crosses half supply in any read.
+Each read belongs to one read pattern of pattern.READ_PATTERNS by its word.
+t_access_<pattern>_ns is the longest delay in the pattern's reads from the
+clock's rising edge to a data-out bit crossing half supply, over every bit
+that the read toggles. split_<pattern>_mv is the smallest bit-line
+differential, taken in the direction of the data, at the moment sense enable
+crosses half supply in any read of the pattern. t_access_ns is the longest
+and split_mv the smallest of these over the patterns.
 vcell_open_min_pct is the lowest supply of the addressed row, as a share of
 VDDH, while its word line is above half supply in any read, and
 vcell_at_wl_pct the lowest at the word line's rising half-supply crossing.
-A read that returns a wrong word, a sense enable that rises before the word
-line has fallen below half supply, or a precharge that returns before data
-out has settled gives no figure.
+A read that returns a wrong word or a word of no pattern, a pattern with no
+toggling read, a sense enable that rises before the word line has fallen
+below half supply, or a precharge that returns before data out has settled
+gives no figure.
 
 Usage: access.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
 supply to $SIGNOFF_VDD.
@@ -37,10 +41,15 @@ VECTORS = PROBES + [f"dout{bit}" for bit in range(pattern.BITS)] + \
 # --------------------------------------------------------------------------
 def figures(time, waves, vdd, accesses):
     half, period = 0.5 * vdd, pattern.PERIOD_NS * 1e-9
-    delays, splits, supplies, opening, previous = [], [], [], [], None
+    delays = {name: [] for name in pattern.READ_PATTERNS}
+    splits = {name: [] for name in pattern.READ_PATTERNS}
+    supplies, opening, previous = [], [], None
     for index, access in enumerate(accesses):
         if access.write:
             continue
+        group = pattern.read_pattern(access.word)
+        if group is None:
+            raise MeasureError(f"read of row {access.row} in access {index}: word {access.word:#06x} is in no read pattern")
         nominal = pattern.rise_ns(index) * 1e-9
         edge = crossing(time, waves["clk"], half, True, nominal - 0.25 * period, nominal + 0.25 * period)
         if edge is None:
@@ -71,7 +80,7 @@ def figures(time, waves, vdd, accesses):
 
         for bit in range(pattern.BITS):
             sign = 1 if (access.word >> bit) & 1 else -1
-            splits.append(sign * (level_at(time, waves[f"bl{bit}"], sense) - level_at(time, waves[f"blb{bit}"], sense)))
+            splits[group].append(sign * (level_at(time, waves[f"bl{bit}"], sense) - level_at(time, waves[f"blb{bit}"], sense)))
 
         precharge = crossing(time, waves["pre"], half, True, edge, end)
         if precharge is None:
@@ -85,12 +94,18 @@ def figures(time, waves, vdd, accesses):
                     raise MeasureError(f"read of row {access.row} at {edge:g} s: dout{bit} never crossed")
                 if out >= precharge:
                     raise MeasureError(f"read of row {access.row} at {edge:g} s: precharge returned before dout{bit} settled")
-                delays.append(out - edge)
+                delays[group].append(out - edge)
         previous = access.word
-    if not delays:
-        raise MeasureError("no read toggled a data-out bit")
-    return {"t_access_ns": max(delays) * 1e9, "split_mv": min(splits) * 1e3,
-            "vcell_open_min_pct": min(supplies) * 100, "vcell_at_wl_pct": min(opening) * 100}
+    for name in pattern.READ_PATTERNS:
+        if not delays[name]:
+            raise MeasureError(f"no read of the {name} pattern toggled a data-out bit")
+    access_ns = {name: max(values) * 1e9 for name, values in delays.items()}
+    split_mv = {name: min(values) * 1e3 for name, values in splits.items()}
+    found = {"t_access_ns": max(access_ns.values()), "split_mv": min(split_mv.values()),
+             "vcell_open_min_pct": min(supplies) * 100, "vcell_at_wl_pct": min(opening) * 100}
+    found.update({f"t_access_{name}_ns": value for name, value in access_ns.items()})
+    found.update({f"split_{name}_mv": value for name, value in split_mv.items()})
+    return found
 
 
 def main(argv):

@@ -95,8 +95,9 @@ def inline(path, cells, values, drop, seen):
     return lines
 
 
-def assemble(deck, values=None):
-    """The deck's text for this corner, with the given .param values."""
+def assemble(deck, values=None, extra=()):
+    """The deck's text for this corner, with the given .param values and any
+    extra lines after the header and netlist."""
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     cells = netlist_cells(Path(netlist).read_text())
     drop = {match.group(1).lower()
@@ -107,14 +108,14 @@ def assemble(deck, values=None):
     drop -= set(values)
     text = deck.read_text().splitlines()
     body = inline(deck.resolve(), cells, values, drop, set())
-    return "\n".join([text[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+    return "\n".join([text[0], f".include {header}", f".include {netlist}"] + list(extra) + body[1:]) + "\n"
 
 
-def run(deck, folder, values=None, name="run"):
+def run(deck, folder, values=None, name="run", extra=()):
     """Simulate the deck in folder and return the figures that it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / f"{name}.sp"
-    source.write_text(assemble(deck, values))
+    source.write_text(assemble(deck, values, extra))
     log = folder / f"{name}.log"
     with log.open("w") as output:
         result = subprocess.run(["ngspice", "-b", source.name], cwd=folder, stdout=output,

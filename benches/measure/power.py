@@ -4,9 +4,10 @@
 # ==========================================================================
 """Figures of the rw_power bench: the mean of V x I into the macro at both
 supply pins, with sign, over whole cycles of alternating writes and reads,
-and the mean current that the macro returns into VDDL over the same cycles.
-The first SKIP_CYCLES cycles are left out so that power-up charge is not
-counted, and every read in the window must return its word.
+the same at each pin alone, and the mean current and the charge per access
+that the macro returns into VDDL over the same cycles. The first SKIP_CYCLES
+cycles are left out so that power-up charge is not counted, and every read
+in the window must return its word.
 
 Usage: power.py [RUN_FOLDER]; the folder defaults to $SIGNOFF_DIR and the
 supply to $SIGNOFF_VDD.
@@ -24,17 +25,30 @@ SKIP_CYCLES = 2
 VECTORS = ["vddh", "i_vddh", "vddl", "i_vddl"] + [f"dout{bit}" for bit in range(pattern.BITS)]
 
 
+def window(accesses):
+    """Start and end in seconds of the whole cycles that the figures average."""
+    start = (pattern.rise_ns(SKIP_CYCLES) - 0.5 * pattern.PERIOD_NS) * 1e-9
+    stop = (pattern.rise_ns(len(accesses)) - 0.5 * pattern.PERIOD_NS) * 1e-9
+    return start, stop
+
+
 def figures(time, waves, vdd, accesses):
     reads = pattern.reads(accesses)
     if bits_correct(time, waves, reads, vdd) != len(reads) * pattern.BITS:
         raise MeasureError("a read returned a wrong word")
-    start = (pattern.rise_ns(SKIP_CYCLES) - 0.5 * pattern.PERIOD_NS) * 1e-9
-    stop = (pattern.rise_ns(len(accesses)) - 0.5 * pattern.PERIOD_NS) * 1e-9
+    start, stop = window(accesses)
+
     # i(vvddl) flows into the source's positive node, which is the current that
     # the macro pushes out of its VDDL pin. It is positive when the rows return
     # their charge into VDDL, as they must in every access.
+    vddh_power = mean(time, waves["vddh"] * -waves["i_vddh"], start, stop)
+    vddl_power = mean(time, waves["vddl"] * -waves["i_vddl"], start, stop)
+    vddl_current = mean(time, waves["i_vddl"], start, stop)
     return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6,
-            "vddl_current_ua": mean(time, waves["i_vddl"], start, stop) * 1e6}
+            "vddh_power_uw": vddh_power * 1e6,
+            "vddl_power_uw": vddl_power * 1e6,
+            "vddl_current_ua": vddl_current * 1e6,
+            "vddl_charge_fc": vddl_current * pattern.PERIOD_NS * 1e-9 * 1e15}
 
 
 def measure(folder):
