@@ -62,7 +62,8 @@ from the model, the schematic or the extracted array. In the extracted runs
 the array with its row switches is the extracted layout and the rest of the
 macro is schematic, with the replica's wiring set from the extraction.
 Figures marked "CI" are from the clean-clone ``.ci/run`` of commit
-7e83d5c (one ``signoff run signoff/ninrow.toml``).
+3222ee6 (one ``signoff run signoff/ninrow.toml``). Figures marked "working
+tree" are from single runs of the same circuits outside CI.
 
 2. Pins
 =======
@@ -89,7 +90,7 @@ vss            ground
 ``ce`` must be high for at least 3 ns before the first rising edge after
 idle, so that the bit lines are restored. ``rrdv_en`` may change only while
 ``ce`` is low. VDDL must sink the charge that each access returns from a row
-supply, at least 100 fC an access. With ``rrdv_en`` low no part of the macro
+supply, about 112 fC an access at tt (``rw_power``, CI). With ``rrdv_en`` low no part of the macro
 draws on VDDL, so the macro also works with the VDDL pin open.
 
 The trim search ``ninrow_trim`` has the ports below. It launches every macro
@@ -129,8 +130,9 @@ The high phase of ``clk`` is the access and the low phase restores the bit
 lines. On the rising edge the latched address selects a row, whose header
 raises ``vcell``. A replica row supply rises with it, and once it is above
 about 90% of VDDH the word-line enable opens the addressed word line and the
-replica word line together. The replica bit line, pulled down by two replica
-cells and loaded by the tap code, trips its detector near 0.4 VDDH. For a
+replica word line together. The replica bit line, half a column pulled down
+by one replica cell and loaded by the tap code, trips its detector near
+0.4 VDDH. For a
 read this closes the word lines, and sense enable fires once the replica
 word line, which is driven and loaded like a row's, has fallen below half
 swing, so the sense amplifiers' kickback never reaches an open cell. For a
@@ -161,35 +163,35 @@ sense enable. The row supply is the lowest ``vcell`` of the read row while
 its word line is open, and its level as the word line rises, as shares of
 VDDH.
 
-============  ===========  ==========  ===========  ============
-Corner        Access (ns)  Split (mV)  Supply open  Supply at WL
-                                       (%)          (%)
-============  ===========  ==========  ===========  ============
-tt_025C_1v80  2.384        1144        97.8         99.3
-ss_n40C_1v62  3.956        875         97.8         100.1
-fs_n40C_1v62  3.104        853         98.1         100.0
-ff_125C_1v98  2.038        1407        97.8         100.5
-sf_125C_1v98  2.129        1406        97.5         98.8
-============  ===========  ==========  ===========  ============
+============  =======  =======  =========  =========  ======  ======
+Corner        Access   Access   Split      Split      Supply  Supply
+              checker  same     checker    same       open    at WL
+              (ns)     (ns)     (mV)       (mV)       (%)     (%)
+============  =======  =======  =========  =========  ======  ======
+tt_025C_1v80  2.688    2.726    1065       1005       94.0    100.1
+ss_n40C_1v62  4.582    4.680    830        792        95.0    100.6
+fs_n40C_1v62  3.633    3.792    814        765        96.2    100.6
+ff_125C_1v98  2.272    2.277    1291       1202       93.8    100.9
+sf_125C_1v98  2.393    2.387    1288       1216       92.5    99.8
+============  =======  =======  =========  =========  ======  ======
 
 The limits are 6 ns of access, 100 mV of split, 90% of supply while the word
-line is open and 95% as it rises. At code 0 the split is 872 mV at
-ss and 853 mV at fs, and the supply at the word line's rise is
-100.1% and 100.0% (``read_access`` at code 0, extracted, CI). A
-write closes its word line 1106 ps (ss) and 855 ps (fs) after the cell in
-column 0 flips while the whole row is written at code 0, and 1317 and
-983 ps at code 7 (``write_margin``, -40 C, 1.62 V, schematic with the
-extracted wiring, CI).
+line is open and 95% as it rises, and the rows take the worse of the two
+patterns. At code 0 the split is 790 mV at ss and 763 mV at fs, and the
+supply at the word line's rise is 100.6% at both (``read_access`` at code
+0, extracted, CI). A write closes its word line 1215 ps (ss) and 927 ps
+(fs) after the cell in column 0 flips while the whole row is written at
+code 0, and 1631 and 1193 ps at code 7 (``write_margin``, -40 C, 1.62 V,
+schematic with the extracted wiring, CI).
 
 The read access depends on the data pattern. The ``read_access`` bench
 reads the checkerboard and its inverse, so each high bit line has one
 falling neighbour (its pair), and then all ones and all zeros, so each high
-line also has the next column's low line beside it. It prints the access
-and split of each pattern, and the access and split that the limits judge
-are the worse of the two. The table above holds the checkerboard figures.
-At ss, -40 C, 1.62 V and code 1 the same-word reads give 4.058 ns and
-818 mV, against 3.956 ns and 875 mV for the checkerboard (``read_access``,
-extracted).
+line also has the next column's low line beside it. The same-word reads are
+up to 159 ps slower and split up to 89 mV less. They also pull the read
+row's supply lower while the word line is open (92.5% at sf against 97.7%
+on the checkerboard), which is the lowest figure of the table and still
+above the 90% at which the read noise margin is taken.
 
 The plot below shows a write of row 15 and two reads at ss, -40 C, 1.62 V.
 
@@ -209,20 +211,20 @@ wiring, CI). Their sum is the model's access time.
 Stage (ps)    clk to  en to   vsel_n  word  WL to  se to
               en      vsel_n  to WL   line  se     dout
 ============  ======  ======  ======  ====  =====  =====
-tt_025C_1v80  124     177     548     760   340    431
-ss_n40C_1v62  180     270     861     1189  524    936
-fs_n40C_1v62  141     213     667     917   371    815
-ff_125C_1v98  123     171     513     606   297    318
-sf_125C_1v98  116     161     494     684   329    352
+tt_025C_1v80  130     208     617     810   443    456
+ss_n40C_1v62  191     333     974     1285  711    1023
+fs_n40C_1v62  148     251     753     976   531    912
+ff_125C_1v98  130     201     571     637   356    342
+sf_125C_1v98  122     187     554     726   402    358
 ============  ======  ======  ======  ====  =====  =====
 
 The plan's budgets are 700, 500, 600, 800, 200 and 1100 ps (the last for the
 sense amplifier, latch and output buffer together). The word line waits for
 the replica's supply detector, and at ss the stage from ``vsel_n`` to the
-word line and the wait for the word line's fall before sense enable run
-over their budgets, while the whole read stays well within 6 ns. The same
-budgets are missed at the crossing corners at 125 C and 1.62 V, and are
-listed in ``signoff/pending``.
+word line, the word line's open time and the wait for its fall before sense
+enable run over their budgets, while the whole read stays within 4.7 ns
+against 6 ns. The periphery's wire loads and the scaled-down replica added
+to these stages. They are listed in ``signoff/pending``.
 
 5. Power
 ========
@@ -230,65 +232,101 @@ listed in ``signoff/pending``.
 5.1 Active power
 ----------------
 
-Alternating writes and reads at 50 MHz at tt draw 226.0 uW at the trimmed
-code (``rw_power``, extracted, CI), against the specification's 200 uW. This
-row is missed after three recorded attempts (Ninrow design failure notes,
-section 17). VDDL takes back 7.71 uA on average.
+Alternating writes and reads at 50 MHz at tt draw 220.6 uW at the
+trimmed code (``rw_power``, extracted, CI), against the specification's
+200 uW. This row is missed after six recorded attempts (Ninrow design
+failure notes, section 17). The figure is the sum of the power at both
+pins: 224.5 uW is drawn from VDDH, and 3.94 uW is returned into VDDL,
+which takes back 112 fC an access (5.59 uA on average) from the
+accessed row's supply and the replica's.
+
+VDDL must sink that charge. A 0.70 V rail that can only source lets it
+build up. In the design review's run (DR27), with 10 pF on the pin and no
+sink, VDDL climbed to 1.125 V over 50 accesses at tt, with the earlier
+full-size replica supply, and was still rising. The idle rows kept their
+data, but the footers of idle rows lose their overdrive near 1.04 V, and
+the retention saving returns only as the rail decays. The retention rail generator of later work sinks the charge with a
+clamp while ``ce`` is high.
+
+The energy bench feeds each block's VDDH through its own source and meters
+every net between blocks. The table below gives the energy of one write
+and read pair by block at tt (``energy``, ``make energy``, working tree at
+the code that the search keeps, extracted), with the plan's budget.
+
+===================  ===========  ===========
+Block                Energy (pJ)  Budget (pJ)
+===================  ===========  ===========
+16 columns           3.666        3.4
+control              2.837        1.9
+replica              1.010        0.6
+row decoder          0.952        0.6
+row supplies         0.515        0.5
+returned into VDDL   -0.157       -0.2
+total (220.6 uW)     8.823        6.8
+===================  ===========  ===========
+
+The blocks add up to the pins within 1e-11 pJ. The largest nets are given
+below, as the energy drawn from VDDH to charge each one.
+
+=======================  ===========
+Net                      Energy (pJ)
+=======================  ===========
+``bl0`` to ``bl15``      0.830
+``blb0`` to ``blb15``    0.824
+``wl0`` to ``wl15``      0.571
+``se``                   0.380
+``pre``                  0.332
+``wle``                  0.291
+``en``                   0.160
+``wen``                  0.130
+``vsel_n0`` to ``15``    0.119
+``d0`` to ``d15``        0.099
+``vok``                  0.062
+``wloff``                0.056
+=======================  ===========
 
 5.2 Idle power
 --------------
 
-Idle power is the sum of V x I at both supply pins with ``ce`` low. The
-table below gives it with idle rows at VDDL (``rrdv_en`` high) and with
-every row at VDDH, at each corner's own supply and temperature (``model``
-bench, CI). The model sums the leakage of each block in its state, from
-block runs whose floating bit lines settle at their operating point: one
-column of 16 cells with its periphery, one row switch, and the control,
-decoder and replica.
+Idle power is the sum of V x I at both supply pins with ``ce`` low, with
+idle rows at VDDL (``rrdv_en`` high) or every row held at VDDH. The
+``idle_settled`` bench takes it on the extracted macro from a settled
+start: every cell and output latch is set by ``.ic`` through the operating
+point, which places the floating bit lines at their leakage balance, and
+gmin is 1e-15 S. The model sums the leakage of each block in its state,
+from block runs at the same corner. The table below gives both at each
+corner's own process and supply, at 25 C and 125 C (``make idle-table``,
+working tree, written to ``doc/idle_power.rst``).
 
-============  ============  ============  =====  ===========
-Corner        Rows at VDDL  Rows at VDDH  Ratio  Array share
-              (nW)          (nW)                 at VDDL
-============  ============  ============  =====  ===========
-tt_025C_1v80  1.44          8.58          5.95   53%
-ss_n40C_1v62  0.157         0.435         2.76   under 1%
-fs_n40C_1v62  0.277         1.26          4.54   45%
-ff_125C_1v98  1380          9960          7.21   74%
-sf_125C_1v98  203           993           4.90   47%
-============  ============  ============  =====  ===========
+============  ====  =========  =========  =========  =========  =====
+Corner        Temp  VDDL rows  Model      VDDH rows  Model      Ratio
+              (C)   (nW)       (nW)       (nW)       (nW)
+============  ====  =========  =========  =========  =========  =====
+tt_025C_1v80  25    1.439      1.426      8.386      8.374      5.83
+tt_025C_1v80  125   303.6      305.4      1582       1586       5.21
+ss_n40C_1v62  25    0.2497     0.2421     0.8513     0.8469     3.41
+ss_n40C_1v62  125   78.11      79.75      251.8      254.7      3.22
+ff_125C_1v98  25    9.891      9.880      124.4      124.4      12.58
+ff_125C_1v98  125   1374       1380       9718       9729       7.07
+fs_n40C_1v62  25    24.34      24.34      126.9      126.9      5.21
+fs_n40C_1v62  125   2041       2043       8050       8055       3.94
+sf_125C_1v98  25    3.415      3.371      15.88      15.84      4.65
+sf_125C_1v98  125   196.0      197.5      962.8      966.2      4.91
+============  ====  =========  =========  =========  =========  =====
+
+The model is within 3.1% of the transistors in every state. At tt and 25 C
+the project's rows hold it within 10% in each state (``idle_settled``, CI):
+1.439 and 8.386 nW on the transistors, 0.87% and
+0.15% from the model.
 
 The specification's ratio is taken at ff, 125 C and 1.8 V on the extracted
-macro: 5.88 (7.79 uW against 1.33 uW,
-``idle_leakage`` bench, extracted, CI), against at least 3 and the stretch
-goal of 5. The model gives 1315 and 7782 nW there
-(``idle_model`` run of ``make plots``). At 25 C and 125 C at tt and 1.8 V
-the model gives the figures below (``idle_model`` runs of ``make plots``,
-model).
-
-================  ============  ============  =====
-Condition         Rows at VDDL  Rows at VDDH  Ratio
-                  (nW)          (nW)
-================  ============  ============  =====
-tt, 25 C, 1.8 V   1.44          8.58          5.95
-tt, 125 C, 1.8 V  315           1630          5.18
-ff, 25 C, 1.8 V   8.59          90.8          10.57
-ff, 125 C, 1.8 V  1310          7780          5.92
-================  ============  ============  =====
+macro: 5.83 (7.59 uW against 1.30 uW, ``idle_leakage``
+bench, extracted, CI), against at least 3 and the stretch goal of 5.
 
 .. figure:: plots/idle_power_temperature.png
 
    Idle power against temperature in both states, model (``idle_model``
-   runs of ``make plots``).
-
-The ``idle_settled`` bench checks the model against the extracted macro.
-Every cell and output latch is set by ``.ic`` through the operating point,
-which places the floating bit lines at their leakage balance, and gmin is
-1e-15 S as in the model's leakage deck. At tt_025C_1v80 the macro draws
-1.452 nW with rows at VDDL and 8.588 nW with every row at VDDH (ratio 5.92),
-and the model is within 0.6% and 0.1% of these (``idle_settled``, extracted,
-CI, limit 10% in each state). At ff_125C_1v98 the macro draws 1392 and
-9968 nW, within 0.7% and 0.1% of the model. ``make idle-table`` runs every
-corner at 25 C and 125 C and writes ``doc/idle_power.rst``.
+   runs of ``make plots``, working tree).
 
 6. Hold and read margins
 ========================
@@ -312,18 +350,27 @@ The search runs on the model at each corner. The table below gives the first
 passing code, the kept code, and the split and write margin at codes 0 and 7
 (``model`` bench, block runs with the extracted wiring, CI). A read passes
 when the split exceeds six times the sense amplifier's offset sigma plus the
-precharge imbalance that a write leaves, 44.2 to 45.5 mV. Every code passes, because the bit lines swing fully well before the word line
-closes, so the search keeps code 1.
+precharge imbalance that a write leaves (44.5 to 46.1 mV).
+
+Every code passes at every corner, so the search keeps code 1. With 16
+rows a bit line of about 24 fF is discharged by a cell's read current of
+about 150 uA at tt, so it reaches 0 V within about 0.3 ns of the word
+line's half swing, while the self-timed close takes longer than that at
+every code. The split at sense enable is therefore the full swing at code 0
+as at code 7, and no code trades split for access time. The tap still sets
+two things: the length of the word-line pulse that the slowest extracted row
+sees, and the write pulse, whose margin over the slowest cell flip the
+table gives at codes 0 and 7.
 
 ============  =====  ====  =======  =======  =======  =======
 Corner        First  Kept  Split 0  Split 7  Write 0  Write 7
                            (mV)     (mV)     (ps)     (ps)
 ============  =====  ====  =======  =======  =======  =======
-tt_025C_1v80  0      1     1128     1128     741      849
-ss_n40C_1v62  0      1     863      863      1127     1341
-fs_n40C_1v62  0      1     841      842      863      1001
-ff_125C_1v98  0      1     1402     1402     593      667
-sf_125C_1v98  0      1     1402     1402     689      780
+tt_025C_1v80  0      1     1054     1054     805      1021
+ss_n40C_1v62  0      1     825      825      1244     1666
+fs_n40C_1v62  0      1     808      808      942      1211
+ff_125C_1v98  0      1     1294     1294     630      775
+sf_125C_1v98  0      1     1291     1291     734      913
 ============  =====  ====  =======  =======  =======  =======
 
 8. Model
@@ -345,9 +392,10 @@ coupling, word-line and row-supply wiring), the replica at codes 0 and 7
 (``char_taps``) and the idle blocks (``char_leakage``). The offset sigma
 comes from the input pair's size by the kit's coefficient of 5.456 mV um,
 which gives 6.93 mV. The sense amplifier's own mismatch run gives
-8.12 mV at ss and 13.2 mV at ff (``sa_offset``, 50 samples), so
+7.97 mV at ss and 11.50 mV at ff (``sa_offset``, 50 samples, CI), so
 the model's required input is low at ff, where the split still exceeds it
-many times over.
+many times over. The model's timing deck carries the periphery's wire
+loads, as the macro does.
 
 The table below compares the model's read access with the extracted macro's
 checkerboard access at the kept code (``model`` bench, CI). The model
@@ -356,15 +404,15 @@ characterises the checkerboard, so the same-word reads are not compared.
 ============  ==========  ==========  =========
 Corner        Model (ns)  Macro (ns)  Error (%)
 ============  ==========  ==========  =========
-tt_025C_1v80  2.379       2.384       0.21
-ss_n40C_1v62  3.959       3.956       0.07
-fs_n40C_1v62  3.125       3.104       0.68
-ff_125C_1v98  2.028       2.038       0.48
-sf_125C_1v98  2.135       2.129       0.28
+tt_025C_1v80  2.696       2.688       0.28
+ss_n40C_1v62  4.577       4.582       0.10
+fs_n40C_1v62  3.608       3.633       0.68
+ff_125C_1v98  2.258       2.272       0.61
+sf_125C_1v98  2.374       2.393       0.78
 ============  ==========  ==========  =========
 
-The limit is 10%. The characterisation takes 42 to 50 s of one thread
-a corner, against the plan's one minute.
+The limit is 10%. The characterisation took 43 to 69 s a corner in CI,
+beside seven other runs, against the plan's one minute, which ss exceeds.
 
 9. Blocks
 =========
@@ -377,14 +425,33 @@ benches (schematic).
 
 The bit lines float when sense enable fires, because the word line has
 already closed. The kickback lowers the high line, and an nfet_01v8_lvt of
-1.0/0.4 on each line, with its channel on ``se``, gives part of that charge
-back. With the extracted wiring the input pair keeps 194.1 mV (ss) and
-174.9 mV (fs) of overdrive at the high line's lowest point, at -40 C and
-1.62 V (``sa_decision``, CI). An inverter on each amplifier output drives the
-output latch, so the trip point moves by at most 0.125 mV with the word held
-before (``sa_offset``, 50 samples at ss and ff, CI). The offset sigma over
-the same samples is 8.12 mV at ss and 13.2 mV at ff, against the
-project's 8.33 mV, so the ff figure is missed and listed.
+1.2/0.15 on each line, with its gate on ``se`` and its source and drain on
+the line, gives part of that charge back through its overlaps and, at the
+cold corners, its channel. Its channel is off while the lines are restored,
+so it adds little bit-line capacitance. An inverter on each amplifier
+output drives the output latch, so the trip point hardly depends on the
+word held before. The latch nfets are 2.0/0.2 and the tail 0.92 um, which
+lets the tail node rise at ff so that the pair passes less of the latch
+mismatch to the input. The figures below are from the block benches
+(schematic, 50 fixed-seed samples for the offset).
+
+==============================  ============  ============  ============
+Figure                          ss, -40 C     fs, -40 C     ff, 125 C
+                                1.62 V        1.62 V        1.98 V
+==============================  ============  ============  ============
+Overdrive after kickback (mV)   176.8         159.4         not run
+Offset sigma (mV)               7.97          not run       11.50
+Trip shift with held word (mV)  0.375         not run       0.063
+==============================  ============  ============  ============
+
+The limits are 150 mV of overdrive, 8.33 mV of offset sigma and 1 mV of
+trip shift (``sa_decision`` and ``sa_offset``, CI). The offset at ff is
+missed and listed in ``signoff/pending``. The decision on floating lines
+takes 579 ps at ss, against 600 ps for the amplifier and output latch
+(``sa_decision``, working tree). At tt the amplifier adds 4.55 fF to each
+bit line, draws 10.0 fC on ``se`` and 81.9 fJ from VDDH a read, against
+5.56 fF, 13.3 fC and 83.0 fJ before (a deck outside the product, Ninrow
+design failure notes, section 20).
 
 9.2 Row supply switch
 ---------------------
@@ -405,12 +472,57 @@ ff, 125 C, 1.80 V        0.209       0.29
 9.3 Replica
 -----------
 
-Each tap step adds one unit of a transmission gate and a 1.0 x 1.0 um MIM
-capacitor to the replica bit line, and the steps are equal within a ratio of
-0.85 (smallest over largest, ``replica_taps`` at tt, CI). The replica
-precharge stands 1082 mV above the detector's trip at ss, -40 C
-(``replica_trip``, single run, schematic). The detector's nfet has a footer gated by ``en``, so the
-detector draws no current while its bit line floats in idle.
+The replica is scaled down so that its events keep the times of a row and
+a column at a fraction of the charge. Its column is half a column (one
+active cell, eight cells, half the extracted bit-line wiring), its supply
+is half a row's (a half-size select copy and switch, half the extracted
+``vcell`` wiring), and its word line is a quarter of a row's. Each tap step
+adds one unit of a transmission gate and a 1.0 x 1.0 um MIM capacitor to
+the replica bit line, and the steps are equal within a ratio of 0.90
+(smallest over largest, ``replica_taps`` at tt, CI). The replica precharge
+stands 1082 mV above the detector's trip at ss, -40 C (``replica_trip``,
+working tree, schematic). The detector's nfet has a footer gated by ``en``,
+so the detector draws no current while its bit line floats in idle.
+
+The replica's bit-line, word-line and ``vcell`` wiring is written by
+``spice/gen_replica_wiring.py`` from the extraction of the drawn array, as
+the largest over its lines (12.07, 14.81 and 25.01 fF), and ``make build``
+fails when the committed file differs from a new extraction.
+
+9.4 Wire loads
+--------------
+
+The schematic periphery carries an estimated load on every net that runs
+along or across the array (``spice/ninrow_wires.sp``). The lengths come
+from a floorplan around the drawn array (42.24 x 60.0 um): the row decoder
+left of the array, the replica column between it and the array, the
+columns below the array with their data latches, and the control block
+below the decoder. Every wire is taken at 0.20 fF/um, the figure that the
+extraction of the drawn array gives for a met2 bit line between its
+neighbours. The kit's Magic extraction rules (sky130A Magic technology
+file, extraction section) give 0.078 fF/um to substrate alone for a
+0.14 um met2 wire. The loads are listed below.
+
+=============================  ===========  ============
+Net                            Length (um)  Load (fF)
+=============================  ===========  ============
+``wle``, ``rrdv``              66           13.2
+``pre``                        56           11.2
+predecoder lines (each)        60           12.0
+``se``, ``wen``                48           9.6
+data latch clocks (each)       50           10.0
+``en``                         30           6.0
+replica links (each)           20           4.0
+address lines (each)           15           3.0
+control clocks (each)          15           3.0
+data lines (each)              6            1.2
+=============================  ===========  ============
+
+The loads alone raised the power of alternating writes and reads at tt
+from 226.0 to 241.9 uW. The read access at ss, -40 C, 1.62 V on the
+same-word pattern was 4.06 ns before the loads, and 4.49 ns with them and
+the first energy changes (attempt 4 of the design failure notes, section
+17). Both are working-tree runs on the extracted array.
 
 10. Layout
 ==========
@@ -463,7 +575,7 @@ It differs in three points.
 * VDDL is a fixed 0.70 V rather than about 0.2 VDDH, because the DIBL of this
   process is weak and the retention of the cell under mismatch sets the
   floor. Even so, the ratio of idle power with every row at VDDH to that
-  with idle rows at VDDL is 5.88 at ff, 125 C and 1.8 V.
+  with idle rows at VDDL is 5.83 at ff, 125 C and 1.8 V (CI).
 
 The cell uses nfet_01v8_lvt pull-downs and pass gates as the low-threshold
 cell that RRDV assumes, and a higher beta ratio than a plain 6T cell, because

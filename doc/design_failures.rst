@@ -209,28 +209,78 @@ amplifier (sections 20 and 21) then raised the power to 227.6 uW, mostly
 through the compensation devices' gate load on every bit line. The row
 stays in ``signoff/pending`` after three attempts.
 
-Honest loads. The periphery then gained its estimated wire loads
+The periphery then gained its estimated wire loads
 (``spice/ninrow_wires.sp``, 0.20 fF/um on the lengths of a floorplan around
 the drawn array), and the replica's bit-line, word-line and cell-supply
 wiring is now written from the extraction of the drawn array at build time
 (``spice/ninrow_replica_wiring.sp``). With these loads alone the bench gave
-241.9 uW (``rw_power``, tt, code 1, extracted array, run
-``build/me/rwp_loads``), against 226.0 uW without them, so the wire loads
-cost 0.64 pJ a pair. The read access at ss was 4.33 ns on the checkerboard
-and 4.49 ns on the same word in every column once attempt 4 below was in.
+241.9 uW, against 226.0 uW without them, so the wire loads cost 0.64 pJ a
+pair. This is the baseline of the three attempts below. Each figure is from
+a working-tree run of ``rw_power`` at tt and code 1 on the extracted array,
+and each attempt keeps the ones before it. The baseline itself was run for
+``rw_power`` only. ``read_access`` and the ``model`` bench ran with the
+loads at ss during the attempts, and at every corner in the clean-clone run
+of the final circuits (datasheet, sections 4 and 8).
 
 * Attempt 4: the replica column at half scale (one active cell, eight
   cells, half the bit-line and cell-supply wiring, and a half-size select
   copy and row switch, so that its events keep their times), write drivers
   of 0.84 um pull-down and 0.42 um pull-up with 0.84/0.42 inverters, and
   the 16 data latches on a clock of their own that runs only in the low
-  phase of a write, so that the long clock lines along the columns stay
-  still through reads. This gave 230.5 uW (``rw_power``, tt, code 1, run
-  ``build/me/a4_rw_power_tt_025C_1v80``). The write flip margin at fs cold
-  and code 0 was 918 ps (``write_margin``), the tap steps 28 to 33 ps a
-  code at tt (``replica_taps``, ratio 0.86), and the read access at ss
-  4.49 ns with 821 mV of split (``read_access``, same-word pattern). The
-  current returned into VDDL fell from 7.7 to 5.5 uA.
+  phase of a write (and in idle, section 35), so that the long clock lines
+  along the columns stay still through reads. This gave 230.5 uW. The write
+  flip margin at fs cold and code 0 was 918 ps (``write_margin``), the tap
+  steps 28 to 33 ps a code at tt (``replica_taps``, ratio 0.86), and the
+  read access at ss 4.49 ns with 821 mV of split (``read_access``,
+  same-word pattern). The current returned into VDDL fell from 7.7 to
+  5.5 uA, because the replica's supply now swings half the charge.
+* Attempt 5: the sense amplifier of section 20 (attempt 4 there), with its
+  compensation devices' gate on ``se`` so that they add no channel to the
+  bit lines or ``se`` in the restore, the sense-enable NAND4 at half size,
+  the row drivers' ``wle`` nfet from 1.68 to 1.0 um, and the replica word
+  line at quarter scale. This gave 223.5 uW. Without the sense amplifier
+  the same changes gave 225.9 uW, and the amplifier alone had given 2.2 uW
+  on the earlier circuit. The quarter-scale replica word line trips its
+  detectors later, so the read access at ss rose from 4.45 to 4.67 ns.
+* Attempt 6: the output buffer's second stage from 2.0/1.0 to 1.26/0.63,
+  and the precharge driver's taper from 1.68/0.84 and 3.36/1.68 to 0.84/0.42
+  and 2.0/1.0. This gave 220.6 uW. The read access at ss is 4.68 ns with
+  792 mV of split on the same-word pattern, and 3.79 ns with 765 mV at fs
+  (``read_access``), and the kickback overdrive at ss 177 mV
+  (``sa_decision``).
+
+The energy bench splits the last figure by block and net (``energy``, tt,
+``make energy``). The table below sets it against the plan's budget and an
+estimate of the floor that this bench's fixed parts leave.
+
+==================  =========  ======  =====  ==============================================
+Block               Attempt 6  Budget  Floor  Fixed part in the floor
+                    (pJ)       (pJ)    (pJ)
+==================  =========  ======  =====  ==============================================
+16 columns          3.67       3.4     2.6    bit lines swinging fully (19 fF each), 16
+                                              outputs into 15 fF, one amplifier decision
+control             2.84       1.9     1.2    clock, latches and timing gates, with ``pre``
+                                              on 48 precharge gates
+replica             1.01       0.6     0.6    a quarter-scale copy of a row and a column
+row decoder         0.95       0.6     0.8    a row's word line (0.57 pJ) and supply select
+row supplies        0.51       0.5     0.5    ``vcell`` of one row up and back
+returned into VDDL  -0.16      -0.2    -0.16
+total               8.82       6.8     5.5
+==================  =========  ======  =====  ==============================================
+
+The floor is an estimate, not a run: it keeps the parts that this bench and
+the array set, and takes the rest at the smallest sizes that the timing
+allows. It stands near 140 uW, so the limit of 200 uW is not out of reach
+physically. What is left is spread over many nets of 0.05 to 0.4 pJ each,
+and the largest that the design still sets are ``se`` (0.38 pJ), ``pre``
+(0.33), ``wle`` (0.29) and ``en`` (0.16), the clock and latch nodes inside
+the control block (about 1.2 pJ together), and the replica's select copy
+and cell supply. The next steps are a word-line enable gated by the high
+predecode, a quarter-scale replica supply path, and a control block
+redrawn around fewer, smaller timing gates. The word line alone costs
+0.57 pJ a pair against the plan's 0.6 pJ budget for the whole row decoder,
+so that budget cannot hold with this array. The row stays in
+``signoff/pending`` after six recorded attempts.
 
 18. Sense enable while the word line was open
 =============================================

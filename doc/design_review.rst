@@ -35,7 +35,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
        adds under 17 mV. The split at the trimmed code is above 800 mV at
        every corner (``read_access``, extracted).
        Project row ``bitline_split_code0`` (at least 100 mV at code 0, ss
-       and fs cold, extracted): 872 and 853 mV (CI). The
+       and fs cold, extracted): 790 and 763 mV (CI). The
        ``model`` bench prints the first passing and kept codes and the split
        and write margin at codes 0 and 7 at every corner (datasheet,
        section 7): code 0 passes and code 1 is kept everywhere. The logic
@@ -130,7 +130,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Cell k measured first, replica cells on a switched supply, hvt
        periphery pfets, long header.
      - ``bitcell_k``: k = 2.56 at ff, 125 C. ``idle_leakage``: ratio
-       5.88 (CI). The ``model`` bench prints the array, switch
+       5.83 (CI). The ``model`` bench prints the array, switch
        and periphery parts of the idle power in both states at every corner
        from its block runs (datasheet, section 5.2).
    * - DR12
@@ -140,9 +140,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
        saved, KLU.
      - CPU time of every deck at typical is in the README's results table.
        The characterisation in the ``model`` bench (timing, replica and
-       leakage decks) took 42 to 50 s a corner in CI, within the one minute
-       planned. The clean-clone ``.ci/run`` took 23 minutes of wall time on
-       eight cores and 137 minutes of CPU time.
+       leakage decks) took 43 to 69 s a corner in CI, against the one
+       minute planned. The clean-clone ``.ci/run`` took 29.5 minutes of wall
+       time on eight cores and 184 minutes of CPU time.
    * - DR13
      - The footer sits at threshold when cold.
      - low
@@ -163,7 +163,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The replica's bit-line, word-line and ``vcell`` wiring are set from
        the extracted array (12.1, 14.8 and 25.0 fF).
      - Every macro bench runs on the extracted array. ``read_access`` at ss
-       cold, extracted: 875 mV at the trimmed code and 872 mV
+       cold, extracted: 792 mV at the trimmed code and 790 mV
        at code 0 (CI). The model's timing deck takes the bit-line coupling
        to its pair and to the next column from the extraction too.
    * - DR16
@@ -200,14 +200,15 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Project row ``write_flip_margin`` (at least 200 ps from the flip to
        the word line's fall, whole row written, codes 0 and 7, ss and fs
        cold, schematic with the extracted wiring). ``write_margin`` at fs
-       cold, extracted wiring: 817 ps at code 0 and 988 ps at code 7.
+       cold, extracted wiring: 927 ps at code 0 and 1193 ps at code 7
+       (CI).
    * - DR20
      - The tap cannot move the ``vcell`` level at which the word line opens.
      - medium
      - That level is held with a fixed margin of 5% over the 90% rule.
      - ``vcell_at_word_line`` at the trimmed code on the extracted array, and project
        row ``vcell_at_word_line_code0`` at code 0 at ss and fs cold
-       (100.1% and 100.0%, extracted, CI). The search writes the
+       (100.6% at both, extracted, CI). The search writes the
        checkerboard at each code, and the logic bench's case with code-0 and
        code-1 writes failing keeps code 3 with ``trim_fail`` low.
    * - DR21
@@ -221,18 +222,20 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - DR22
      - Kickback lands on floating bit lines in the new order.
      - medium
-     - An nfet_01v8_lvt of 1.0/0.4 on each bit line, with its channel on
-       ``se``, gives back part of the kickback charge.
+     - An nfet_01v8_lvt of 1.2/0.15 on each bit line, with its gate on
+       ``se`` and its source and drain on the line, gives back part of the
+       kickback charge. A first version with its channel on ``se`` added a
+       channel to every bit line in the restore.
      - Project row ``sa_kickback_overdrive`` (at least 150 mV at the high
        line's lowest point, floating lines with the extracted 12.1 fF of
-       wiring, ss and fs cold): 194 and 175 mV in ``sa_decision``
-       (schematic), decisions of 536 and 474 ps.
+       wiring, ss and fs cold): 176.8 and 159.4 mV in ``sa_decision``
+       (schematic, CI).
    * - DR23
      - VDDL sinks twice the charge stated.
      - low
      - The pin table states at least 100 fC an access.
-     - ``rw_power`` prints ``vddl_current_ua``: 4.97 uA returned into VDDL at
-       tt (schematic, before the extracted array).
+     - ``rw_power`` prints ``vddl_current_ua``: 5.59 uA returned into VDDL at
+       tt, 112 fC an access (extracted, CI). DR27 followed.
    * - DR24
      - The model's access is a sum of stage delays taken from one
        transistor run of the whole periphery, so it compares two runs of the

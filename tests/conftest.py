@@ -23,6 +23,18 @@ def write_orders(folder, accesses, delay=1e-9, skip=None):
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
+def write_read_words(waves, time, accesses, vdd, wrong=False):
+    """Sets each dout wave to the word of every read from 3 ns after its
+    clock edge, with bit 0 of every read inverted where wrong is set."""
+    import pattern
+    for index, access in enumerate(accesses):
+        if not access.write:
+            after = time >= (pattern.rise_ns(index) + 3) * 1e-9
+            for bit in range(16):
+                level = vdd * ((access.word >> bit) & 1)
+                waves[f"dout{bit}"][after] = vdd - level if wrong and bit == 0 else level
+
+
 @pytest.fixture
 def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")

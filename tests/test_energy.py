@@ -7,7 +7,7 @@ import numpy
 import pattern
 import power
 import pytest
-from conftest import write_orders, write_wrdata
+from conftest import write_orders, write_read_words, write_wrdata
 from energy import (PLAN, WAVES, cards, deck_lines, drivers, energy_figures, main, metered, net_groups,
                     positive_charge, ranked)
 from waves import MeasureError
@@ -157,12 +157,7 @@ def waves(share=1.0, returned=2e-6, wrong=False):
         found[branch(net, block)] = numpy.full_like(time, microamps * 1e-6)
     for bit in range(16):
         found[f"dout{bit}"] = numpy.zeros_like(time)
-    for index, access in enumerate(pattern.rw_power()):
-        if not access.write:
-            after = time >= (pattern.rise_ns(index) + 3) * 1e-9
-            for bit in range(16):
-                level = VDD * ((access.word >> bit) & 1)
-                found[f"dout{bit}"][after] = VDD - level if wrong and bit == 0 else level
+    write_read_words(found, time, pattern.rw_power(), VDD, wrong)
     return time, found
 
 

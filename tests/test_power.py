@@ -4,7 +4,7 @@
 import numpy
 import pattern
 import pytest
-from conftest import write_orders, write_wrdata
+from conftest import write_orders, write_read_words, write_wrdata
 from power import SKIP_CYCLES, VECTORS, figures, main
 from waves import MeasureError
 
@@ -21,12 +21,7 @@ def run(amps, spike=0.0, wrong=False, returned=2e-6):
     first = time < (pattern.rise_ns(SKIP_CYCLES) - 10) * 1e-9
     waves["i_vddh"][first] -= spike
     waves["i_vddl"][first] += spike
-    for index, access in enumerate(accesses):
-        if not access.write:
-            after = time >= (pattern.rise_ns(index) + 3) * 1e-9
-            for bit in range(16):
-                level = VDD * ((access.word >> bit) & 1)
-                waves[f"dout{bit}"][after] = VDD - level if wrong and bit == 0 else level
+    write_read_words(waves, time, accesses, VDD, wrong)
     return time, waves
 
 

@@ -35,7 +35,7 @@ import pattern  # noqa: E402
 import power  # noqa: E402
 import trimmed  # noqa: E402
 from readback import sense_order  # noqa: E402
-from waves import MeasureError, mean, run_folder, supply  # noqa: E402
+from waves import MeasureError, mean, report, run_folder, supply  # noqa: E402
 
 TOP = ROOT / "spice" / "ninrow.sp"
 DECK = ROOT / "benches" / "energy.sp"
@@ -394,13 +394,10 @@ def main(argv):
         return 2
     try:
         folder = run_folder(argv, 2) if task is measure else Path(decks.environment("SIGNOFF_DIR"))
-        found = task(folder)
     except MeasureError as error:
         print(f"energy: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return report("energy", task, folder)
 
 
 if __name__ == "__main__":
