@@ -378,7 +378,7 @@ sf_125C_1v98  0      1     1291     1291     734      913
 
 ``model/ninrow_model.sv`` has the macro's pins, with VDDH and VDDL as real
 inputs. Its access time is the sum of six stage delays, with the word line
-held open 15.5 ps longer for each tap step at tt. A read returns its
+held open 30.9 ps longer for each tap step at tt (``model`` bench, CI). A read returns its
 word when the split at sense enable exceeds the required input, and an
 unknown word otherwise. A write stores its word when the write pulse exceeds
 the cell's flip time, and leaves the row unknown otherwise. Idle power is

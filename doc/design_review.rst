@@ -26,14 +26,14 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - A tap law of one to eight replica cells keeps less than 100 mV of split
        after the trim.
      - high
-     - Binary-weighted taps of equal MIM load units on a fixed two-cell
-       pull-down.
-     - ``replica_taps``: delay steps of 13 to 17 ps a code at tt, and
-       project row ``replica_tap_steps`` (smallest over largest step at
-       least 0.5, tt) with a planted fault that leaves one unit out of tap
-       1. The main bit line is fully discharged at every code, so a step
-       adds under 17 mV. The split at the trimmed code is above 800 mV at
-       every corner (``read_access``, extracted).
+     - Binary-weighted taps of equal MIM load units on a fixed pull-down,
+       now one cell on a half-scale replica column.
+     - ``replica_taps``: delay steps of 29.3 to 32.5 ps a code at tt (CI),
+       and project row ``replica_tap_steps`` (smallest over largest step at
+       least 0.5, tt, 0.90) with a planted fault that leaves one unit out of
+       tap 1. The main bit line is fully discharged at every code, so a step
+       adds under 2 mV. The split at the trimmed code is above 760 mV at
+       every corner on the worse pattern (``read_access``, extracted, CI).
        Project row ``bitline_split_code0`` (at least 100 mV at code 0, ss
        and fs cold, extracted): 790 and 763 mV (CI). The
        ``model`` bench prints the first passing and kept codes and the split

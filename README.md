@@ -117,11 +117,13 @@ array's configuration.
 
 That clean-clone run of `.ci/run` took 1770 s (29.5 minutes) of wall time on
 eight cores, and its child processes used 180.5 minutes of user CPU time and
-3.4 minutes of system time, 184 CPU-minutes in all. That is 2% over the
-180 CPU-minutes that a two-core CI machine can take within its 120-minute
-limit with some margin: on two cores it would take about 95 minutes. The
-same-word reads of `read_access` added about 1.5 minutes to each of its
-seven runs. `make crossings` runs each block's shortest bench at the
+3.4 minutes of system time, 184 CPU-minutes in all. A second clean-clone run
+of commit b5553a4, which changed only documents and tests, gave the same
+figures in 1652 s of wall time and 168.4 plus 3.3 CPU-minutes (172 in all).
+The CPU time thus sits at about the 180 CPU-minutes that a two-core CI
+machine can take within its 120-minute limit, which it would use for about
+90 minutes. The same-word reads of `read_access` added about 1.5 minutes to
+each of its seven runs. `make crossings` runs each block's shortest bench at the
 crossing corners and writes `doc/crossings.rst`. The datasheet
 (`doc/datasheet.rst`) holds the timing, power, margins, trim codes, model
 agreement and layout, the design review with its tests is in
