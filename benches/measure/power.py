@@ -41,10 +41,10 @@ def figures(time, waves, vdd, accesses):
     # i(vvddl) flows into the source's positive node, which is the current that
     # the macro pushes out of its VDDL pin. It is positive when the rows return
     # their charge into VDDL, as they must in every access.
-    vddh_power = mean(time, waves["vddh"] * -waves["i_vddh"], start, stop)
-    vddl_power = mean(time, waves["vddl"] * -waves["i_vddl"], start, stop)
+    vddh_power = mean(time, pin_power(waves, ("vddh",)), start, stop)
+    vddl_power = mean(time, pin_power(waves, ("vddl",)), start, stop)
     vddl_current = mean(time, waves["i_vddl"], start, stop)
-    return {"power_uw": mean(time, pin_power(waves), start, stop) * 1e6,
+    return {"power_uw": (vddh_power + vddl_power) * 1e6,
             "vddh_power_uw": vddh_power * 1e6,
             "vddl_power_uw": vddl_power * 1e6,
             "vddl_current_ua": vddl_current * 1e6,

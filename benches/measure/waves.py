@@ -69,9 +69,10 @@ def mean(time, wave, start, stop):
     return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(points)) / (stop - start))
 
 
-def pin_power(waves):
-    """Power into the macro at both supply pins. ngspice gives a source's current into its positive node."""
-    return waves["vddh"] * -waves["i_vddh"] + waves["vddl"] * -waves["i_vddl"]
+def pin_power(waves, pins=("vddh", "vddl")):
+    """Power into the macro at the given supply pins, both by default. ngspice
+    gives a source's current into its positive node."""
+    return sum(waves[pin] * -waves[f"i_{pin}"] for pin in pins)
 
 
 def run_folder(argv, position=1):
