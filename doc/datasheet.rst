@@ -232,11 +232,11 @@ to these stages. They are listed in ``signoff/pending``.
 5.1 Active power
 ----------------
 
-Alternating writes and reads at 50 MHz at tt draw 220.6 uW at the
+Alternating writes and reads at 50 MHz at tt draw 228.7 uW at the
 trimmed code (``rw_power``, extracted, CI), against the specification's
 200 uW. This row is missed after six recorded attempts (Ninrow design
 failure notes, section 17). The figure is the sum of the power at both
-pins: 224.5 uW is drawn from VDDH, and 3.94 uW is returned into VDDL,
+pins: 232.6 uW is drawn from VDDH, and 3.94 uW is returned into VDDL,
 which takes back 112 fC an access (5.59 uA on average) from the
 accessed row's supply and the replica's.
 
@@ -256,13 +256,13 @@ the code that the search keeps, extracted), with the plan's budget.
 ===================  ===========  ===========
 Block                Energy (pJ)  Budget (pJ)
 ===================  ===========  ===========
-16 columns           3.666        3.4
-control              2.837        1.9
-replica              1.010        0.6
+16 columns           3.908        3.4
+control              2.923        1.9
+replica              1.011        0.6
 row decoder          0.952        0.6
-row supplies         0.515        0.5
-returned into VDDL   -0.157       -0.2
-total (220.6 uW)     8.823        6.8
+row supplies         0.511        0.5
+returned into VDDL   -0.158       -0.2
+total (228.7 uW)     9.147        6.8
 ===================  ===========  ===========
 
 The blocks add up to the pins within 1e-11 pJ. The largest nets are given
@@ -271,13 +271,13 @@ below, as the energy drawn from VDDH to charge each one.
 =======================  ===========
 Net                      Energy (pJ)
 =======================  ===========
-``bl0`` to ``bl15``      0.830
-``blb0`` to ``blb15``    0.824
-``wl0`` to ``wl15``      0.571
-``se``                   0.380
-``pre``                  0.332
-``wle``                  0.291
-``en``                   0.160
+``bl0`` to ``bl15``      0.872
+``blb0`` to ``blb15``    0.866
+``wl0`` to ``wl15``      0.562
+``se``                   0.508
+``pre``                  0.334
+``wle``                  0.290
+``en``                   0.161
 ``wen``                  0.130
 ``vsel_n0`` to ``15``    0.119
 ``d0`` to ``d15``        0.099
@@ -391,8 +391,8 @@ one row with all 16 columns (``char_timing``, with the extracted bit-line,
 coupling, word-line and row-supply wiring), the replica at codes 0 and 7
 (``char_taps``) and the idle blocks (``char_leakage``). The offset sigma
 comes from the input pair's size by the kit's coefficient of 5.456 mV um,
-which gives 6.93 mV. The sense amplifier's own mismatch run gives
-7.97 mV at ss and 11.50 mV at ff (``sa_offset``, 50 samples, CI), so
+which gives 6.10 mV. The sense amplifier's own mismatch run gives
+6.43 mV at ss and 7.79 mV at ff (``sa_offset``, 50 samples, CI), so
 the model's required input is low at ff, where the split still exceeds it
 many times over. The model's timing deck carries the periphery's wire
 loads, as the macro does.
@@ -425,33 +425,35 @@ benches (schematic).
 
 The bit lines float when sense enable fires, because the word line has
 already closed. The kickback lowers the high line, and an nfet_01v8_lvt of
-1.2/0.15 on each line, with its gate on ``se`` and its source and drain on
+2.2/0.15 on each line, with its gate on ``se`` and its source and drain on
 the line, gives part of that charge back through its overlaps and, at the
 cold corners, its channel. Its channel is off while the lines are restored,
 so it adds little bit-line capacitance. An inverter on each amplifier
 output drives the output latch, so the trip point hardly depends on the
-word held before. The latch nfets are 2.0/0.2 and the tail 0.92 um, which
-lets the tail node rise at ff so that the pair passes less of the latch
-mismatch to the input. The figures below are from the block benches
+word held before. The input pair is 4.0/0.4, the latch nfets are
+nfet_01v8_lvt at 2.0/0.2 and the tail is 0.60 um. The low-threshold latch
+nfets hold the pair's drains higher while the latch takes over, and the
+weak tail lets the tail node rise at ff, so the pair passes less of the
+latch mismatch to the input. The figures below are from the block benches
 (schematic, 50 fixed-seed samples for the offset).
 
 ==============================  ============  ============  ============
 Figure                          ss, -40 C     fs, -40 C     ff, 125 C
                                 1.62 V        1.62 V        1.98 V
 ==============================  ============  ============  ============
-Overdrive after kickback (mV)   176.8         159.4         not run
-Offset sigma (mV)               7.97          not run       11.50
-Trip shift with held word (mV)  0.375         not run       0.063
+Overdrive after kickback (mV)   179.4         163.4         not run
+Offset sigma (mV)               6.43          not run       7.79
+Trip shift with held word (mV)  0.125         not run       0
 ==============================  ============  ============  ============
 
 The limits are 150 mV of overdrive, 8.33 mV of offset sigma and 1 mV of
-trip shift (``sa_decision`` and ``sa_offset``, CI). The offset at ff is
-missed and listed in ``signoff/pending``. The decision on floating lines
-takes 579 ps at ss, against 600 ps for the amplifier and output latch
-(``sa_decision``, working tree). At tt the amplifier adds 4.55 fF to each
-bit line, draws 10.0 fC on ``se`` and 81.9 fJ from VDDH a read, against
-5.56 fF, 13.3 fC and 83.0 fJ before (a deck outside the product, Ninrow
-design failure notes, section 20).
+trip shift (``sa_decision`` and ``sa_offset``, CI). The decision on
+floating lines takes 618 ps at ss, against 600 ps for the amplifier and
+output latch in the plan (``sa_decision``, working tree). At tt the
+amplifier and its column load each bit line with 8.93 fF, draw 10.5 fC on
+``se`` and 146.2 fJ from VDDH a read, against 6.70 fF, 8.7 fC and
+132.8 fJ for the amplifier before the offset was met (a deck outside the
+product, Ninrow design failure notes, section 20).
 
 9.2 Row supply switch
 ---------------------

@@ -279,8 +279,15 @@ and cell supply. The next steps are a word-line enable gated by the high
 predecode, a quarter-scale replica supply path, and a control block
 redrawn around fewer, smaller timing gates. The word line alone costs
 0.57 pJ a pair against the plan's 0.6 pJ budget for the whole row decoder,
-so that budget cannot hold with this array. The row stays in
-``signoff/pending`` after six recorded attempts.
+so that budget cannot hold with this array.
+
+The sense amplifier that meets the offset row (section 20, attempt 5) costs
+0.32 pJ a pair on top of attempt 6: the columns draw 3.91 pJ and the
+control block 2.92 pJ, of which ``se`` takes 0.51 pJ against 0.38 pJ
+before (``energy``, tt, working tree). The power is 228.7 uW (``rw_power``,
+tt, working tree). The offset is a row that was met nowhere else, so it is
+kept at this cost, and the power row stays in ``signoff/pending`` after
+six recorded attempts.
 
 18. Sense enable while the word line was open
 =============================================
@@ -313,7 +320,7 @@ against the 4.8, 4.8 and 3.2 fF first estimated). The row's supply is at
 20. Sense-amplifier offset at the fast hot corner
 =================================================
 
-This failure is open. The fixed-seed offset run of the first sense amplifier
+The fixed-seed offset run of the first sense amplifier
 gave 7.38 mV sigma at ss, -40 C, 1.62 V but 16.4 mV at ff, 125 C, 1.98 V,
 against 8.33 mV (six sigma of 50 mV). At ff the bit lines precharge to about
 1.52 V, so the input pair has little gain. Shifting one device's threshold
@@ -354,6 +361,35 @@ ss and 34.8 mV at ff with the previous output.
   allowed 0.42 um holders and saved another 2.7 fJ, but the trip point then
   moved by up to 1.0 mV at ff with the held word, so it was not kept.
 
+* Attempt 5: the offset was split by device at ff. Each device's gate was
+  moved by 10 mV in turn on the nominal amplifier, and the shift of the trip
+  point was weighted by that device's threshold sigma from a 400-draw run of
+  the kit's mismatch model. This put 5.2 mV on each pair device and 4.5 mV on
+  each latch nfet, and the rest below 1 mV. Waveforms at ff showed the pair
+  falling into triode as x0 and x1 collapse, so a latch nfet's shift moves
+  the pair's current almost directly. A double-tail latch, tried as a first
+  cut, gave 17.7 mV at ff, because its latch pfets passed 0.62 of their
+  shift to the input, and larger latch devices made it slower and worse. The
+  kept change stays a StrongARM amplifier: a 4.0/0.4 pair (1.6 um2), latch
+  nfets of nfet_01v8_lvt at 2.0/0.2, a 0.60 um tail and 2.2 um compensation
+  devices. The low-threshold latch nfets hold x0 and x1 higher, the weaker
+  tail lets the tail node rise at ff, and the larger compensation devices
+  restore the overdrive that the larger pair takes. The offset is 6.43 mV
+  at ss and 7.79 mV at ff over 50 fixed-seed samples, with at most 0.125 mV
+  of trip shift with the held word (``sa_offset``, schematic, working tree).
+  The overdrive after kickback is 179.4 and 163.4 mV at ss and fs, and the
+  decision on floating lines takes 618 and 548 ps (``sa_decision``,
+  schematic). The tail no longer sets the overdrive, because the lowest
+  point of the high line is the settled state after the tail has pulled
+  its node down.
+
+Larger variants met the offset with more margin but cost more charge. A
+4.5/0.4 pair with 4.0/0.2 low-threshold latch nfets gave 7.42 mV at ff but
+drew 44 fJ more a read in each amplifier, and raised ``rw_power`` from
+220.6 to 242.8 uW at tt. Most of the charge goes into x0, x1 and the tail
+node, which the pair's channel and the latch nfets' gates load, so the kept
+sizes are the smallest that leave about 6% of margin at ff.
+
 The figures of one amplifier a read, at tt, are given below (a deck outside
 the product: bl ramped from 0 V to 1.5 V with ``se`` low, one ``se`` rise
 through 500 ohm, and VDDH charge over a toggling read into the output
@@ -367,8 +403,21 @@ Bit-line load (fF)     5.56        4.55
 VDDH energy (fJ)       83.0        81.9
 =====================  ==========  ==========
 
+Attempt 5 was compared on a second deck of the same kind, in which the lines
+sit at 1.5 V and 1.4 V while ``se`` rises, so that the VDDH figure includes
+the charge drawn through the pair's channel. The bit-line load there
+includes the column's precharge and write devices.
+
+=====================  ==========  ==========
+Figure                 Attempt 4   Attempt 5
+=====================  ==========  ==========
+Bit-line load (fF)     6.70        8.93
+``se`` charge (fC)     8.7         10.5
+VDDH energy (fJ)       132.8       146.2
+=====================  ==========  ==========
+
 Reads are not at risk today, because the split at sense enable is above
-800 mV at every corner.
+750 mV at every corner.
 
 21. Kickback on floating bit lines
 ==================================
@@ -395,7 +444,9 @@ nfet_01v8_lvt of 1.2/0.15 with its gate on ``se`` and its source and drain on
 the line. Its channel is off during the restore, and as ``se`` rises its
 overlaps and, at the cold corners, its channel give back about 45 mV. The
 overdrive is 179.7 mV at ss and 162.2 mV at fs, and the decision on the
-floating line takes 576 and 517 ps (``sa_decision``, schematic).
+floating line takes 576 and 517 ps (``sa_decision``, schematic). With the
+larger pair of section 20 (attempt 5) the device grew to 2.2/0.15, and the
+overdrive is 179.4 mV at ss and 163.4 mV at fs.
 
 22. Diagonal poly spacing in the cell
 =====================================

@@ -56,14 +56,14 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - DR4
      - The sense-amplifier offset budget was 43% low.
      - medium
-     - Each input device has W x L of 1.24 um2 (6.9 mV sigma by the kit's
+     - Each input device has W x L of 1.6 um2 (6.1 mV sigma by the kit's
        coefficient).
      - ``sa_offset``, 50 fixed-seed samples, project row
-       ``sa_offset_sigma`` (at most 8.33 mV): 8.12 mV at ss cold, met, and
-       13.2 mV at ff hot, missed, after the output latch was buffered and
-       its nfets enlarged. Project row ``sa_hysteresis`` (at most 1 mV): the
-       trip point moves by at most 0.13 mV with the previous output. The ff
-       offset is open, listed.
+       ``sa_offset_sigma`` (at most 8.33 mV): 6.43 mV at ss cold and
+       7.79 mV at ff hot, both met, after the output latch was buffered and
+       the pair (4.0/0.4), latch nfets (nfet_01v8_lvt 2.0/0.2) and tail
+       were resized. Project row ``sa_hysteresis`` (at most 1 mV): the trip
+       point moves by at most 0.125 mV with the previous output.
    * - DR5
      - The replica detector sits at its own trip point at cold, and fires in
        idle at 125 C.
@@ -222,13 +222,13 @@ severity, the fix or the reason for none, and the test or run that covers it.
    * - DR22
      - Kickback lands on floating bit lines in the new order.
      - medium
-     - An nfet_01v8_lvt of 1.2/0.15 on each bit line, with its gate on
+     - An nfet_01v8_lvt of 2.2/0.15 on each bit line, with its gate on
        ``se`` and its source and drain on the line, gives back part of the
        kickback charge. A first version with its channel on ``se`` added a
        channel to every bit line in the restore.
      - Project row ``sa_kickback_overdrive`` (at least 150 mV at the high
        line's lowest point, floating lines with the extracted 12.1 fF of
-       wiring, ss and fs cold): 176.8 and 159.4 mV in ``sa_decision``
+       wiring, ss and fs cold): 179.4 and 163.4 mV in ``sa_decision``
        (schematic, CI).
    * - DR23
      - VDDL sinks twice the charge stated.

@@ -87,7 +87,7 @@ taken from its run folder's files.
 | Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.1 min |
 | Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV | at least 50 mV, stretch 80 | tt, -40 and 125 C | schematic | about 0.5 s a sample |
 | Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV | at least 100 mV | tt, -40 and 125 C | schematic | about 1 s a sample |
-| Power, alternating reads and writes at 50 MHz (`rw_power`) | 220.6 uW (224.5 uW at VDDH, 3.94 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 8.1 min |
+| Power, alternating reads and writes at 50 MHz (`rw_power`) | 228.7 uW (232.6 uW at VDDH, 3.94 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 8.1 min |
 | Charge returned into VDDL an access (`rw_power`) | 112 fC (5.59 uA) | none | tt | extracted | (same run) |
 | Trim search bench around the model, failures and cases (`logic`) | 0 failures in 17 cases | 0 failures, at least 8 cases | none | logic | under 10 s |
 | Output bits unknown after either reset in Icarus (`logic`) | 0 | 0 | none | logic | (same run) |
@@ -99,15 +99,15 @@ taken from its run folder's files.
 | Replica tap steps, smallest over largest, project (`replica_taps`) | 0.90 (29.3 to 32.5 ps) | at least 0.5 | tt | schematic | 1.1 min |
 | Reference mode without VDDL, project (`no_vddl`) | 64 and 224 at tt and ss | 64 and 224 bits | tt, ss | extracted | 3.4 and 5.0 min |
 | Power-up, each supply first, project (`power_up`) | peak 0.073 mA on VDDH and 0.039 mA on VDDL, idle rows at 700 mV, row 5 read correctly, either order | peak below 10 mA, idle rows at most 800 mV | tt | extracted | 6.0 min |
-| Sense-amplifier offset sigma, 50 samples, project (`sa_offset`) | 7.97 mV ss, 11.50 mV ff, missed at ff | at most 8.33 mV | ss cold, ff hot | schematic | about 6 s a sample |
-| Sense-amplifier trip-point shift with the held word, 50 samples, project (`sa_offset`) | at most 0.375 mV | at most 1 mV | ss cold, ff hot | schematic | (same runs) |
-| Input-pair overdrive after kickback on floating bit lines, project (`sa_decision`) | 176.8 mV ss, 159.4 mV fs | at least 150 mV | ss and fs cold | schematic, extracted wiring | 0.1 min |
+| Sense-amplifier offset sigma, 50 samples, project (`sa_offset`) | 6.43 mV ss, 7.79 mV ff | at most 8.33 mV | ss cold, ff hot | schematic | about 6 s a sample |
+| Sense-amplifier trip-point shift with the held word, 50 samples, project (`sa_offset`) | at most 0.125 mV | at most 1 mV | ss cold, ff hot | schematic | (same runs) |
+| Input-pair overdrive after kickback on floating bit lines, project (`sa_decision`) | 179.4 mV ss, 163.4 mV fs | at least 150 mV | ss and fs cold | schematic, extracted wiring | 0.1 min |
 
 The drawn array's own configuration, `signoff run signoff/ninrow_array.toml`,
 passes DRC in KLayout and Magic and LVS, meets its row and catches its
 planted layout fault, and ends in SIGNOFF PASS. The macro's configuration
-ends in SIGNOFF OPEN: the access-power row and the sense-amplifier offset at
-ff are missed after their recorded attempts and stand in `signoff/pending`.
+ends in SIGNOFF OPEN: the access-power row is missed after its recorded
+attempts and stands in `signoff/pending`.
 All four planted faults of the macro's configuration are caught: the cell
 sizes swapped (read noise margin), two predecoder lines swapped (decoder),
 one tap unit left out of tap 1 (replica tap steps), and the trim search
