@@ -62,7 +62,7 @@ from the model, the schematic or the extracted array. In the extracted runs
 the array with its row switches is the extracted layout and the rest of the
 macro is schematic, with the replica's wiring set from the extraction.
 Figures marked "CI" are from the clean-clone ``.ci/run`` of commit
-3222ee6 (one ``signoff run signoff/ninrow.toml``). Figures marked "working
+f4e0542 (one ``signoff run signoff/ninrow.toml``). Figures marked "working
 tree" are from single runs of the same circuits outside CI.
 
 2. Pins
@@ -168,37 +168,38 @@ Corner        Access   Access   Split      Split      Supply  Supply
               checker  same     checker    same       open    at WL
               (ns)     (ns)     (mV)       (mV)       (%)     (%)
 ============  =======  =======  =========  =========  ======  ======
-tt_025C_1v80  2.688    2.726    1065       1005       94.0    100.1
-ss_n40C_1v62  4.582    4.680    830        792        95.0    100.6
-fs_n40C_1v62  3.633    3.792    814        765        96.2    100.6
-ff_125C_1v98  2.272    2.277    1291       1202       93.8    100.9
-sf_125C_1v98  2.393    2.387    1288       1216       92.5    99.8
+tt_025C_1v80  2.770    2.781    1060       998.2      94.7    100.1
+ss_n40C_1v62  4.620    4.714    829.5      786.5      95.5    100.5
+fs_n40C_1v62  3.598    3.680    812        759.5      96.5    100.6
+ff_125C_1v98  2.312    2.328    1285       1194       94.5    100.9
+sf_125C_1v98  2.434    2.443    1288       1211       93.2    99.9
 ============  =======  =======  =========  =========  ======  ======
 
 The limits are 6 ns of access, 100 mV of split, 90% of supply while the word
 line is open and 95% as it rises, and the rows take the worse of the two
-patterns. At code 0 the split is 790 mV at ss and 763 mV at fs, and the
-supply at the word line's rise is 100.6% at both (``read_access`` at code
-0, extracted, CI). A write closes its word line 1215 ps (ss) and 927 ps
-(fs) after the cell in column 0 flips while the whole row is written at
-code 0, and 1631 and 1193 ps at code 7 (``write_margin``, -40 C, 1.62 V,
+patterns. At code 0 the split is 784.3 mV at ss and 757.6 mV at fs, and the
+supply at the word line's rise is 100.5% at ss and 100.6% at fs
+(``read_access`` at code 0, extracted, CI). A write closes its word line
+1222 ps (ss) and 931 ps (fs) after the cell in column 0 flips while the
+whole row is written at code 0, and 1637 and 1196 ps at code 7 (``write_margin``, -40 C, 1.62 V,
 schematic with the extracted wiring, CI).
 
 The read access depends on the data pattern. The ``read_access`` bench
 reads the checkerboard and its inverse, so each high bit line has one
 falling neighbour (its pair), and then all ones and all zeros, so each high
 line also has the next column's low line beside it. The same-word reads are
-up to 159 ps slower and split up to 89 mV less. They also pull the read
-row's supply lower while the word line is open (92.5% at sf against 97.7%
-on the checkerboard), which is the lowest figure of the table and still
-above the 90% at which the read noise margin is taken.
+up to 94 ps slower (ss) and split up to 91 mV less (ff). The lowest row
+supply while a word line is open, 93.2% at sf, is taken over both patterns
+(the bench prints it for the reads together, not for each pattern) and is
+still above the 90% at which the read noise margin is taken.
 
 The plot below shows a write of row 15 and two reads at ss, -40 C, 1.62 V.
 
 .. figure:: plots/read_write_ss.png
 
    Write and reads at ss_n40C_1v62, trimmed code, extracted array
-   (``read_access`` run of ``make plots``).
+   (``read_access`` run of ``make plots``, working tree, with the circuits
+   of the CI run).
 
 4.2 Stages
 ----------
@@ -211,18 +212,18 @@ wiring, CI). Their sum is the model's access time.
 Stage (ps)    clk to  en to   vsel_n  word  WL to  se to
               en      vsel_n  to WL   line  se     dout
 ============  ======  ======  ======  ====  =====  =====
-tt_025C_1v80  130     208     617     810   443    456
-ss_n40C_1v62  191     333     974     1285  711    1023
-fs_n40C_1v62  148     251     753     976   531    912
-ff_125C_1v98  130     201     571     637   356    342
-sf_125C_1v98  122     187     554     726   402    358
+tt_025C_1v80  130     208     617     810   468    510
+ss_n40C_1v62  191     333     974     1285  753    1029
+fs_n40C_1v62  148     251     753     976   559    868
+ff_125C_1v98  130     201     571     637   382    373
+sf_125C_1v98  122     187     554     729   426    402
 ============  ======  ======  ======  ====  =====  =====
 
 The plan's budgets are 700, 500, 600, 800, 200 and 1100 ps (the last for the
 sense amplifier, latch and output buffer together). The word line waits for
 the replica's supply detector, and at ss the stage from ``vsel_n`` to the
 word line, the word line's open time and the wait for its fall before sense
-enable run over their budgets, while the whole read stays within 4.7 ns
+enable run over their budgets, while the whole read stays within 4.8 ns
 against 6 ns. The periphery's wire loads and the scaled-down replica added
 to these stages. They are listed in ``signoff/pending``.
 
@@ -350,7 +351,7 @@ The search runs on the model at each corner. The table below gives the first
 passing code, the kept code, and the split and write margin at codes 0 and 7
 (``model`` bench, block runs with the extracted wiring, CI). A read passes
 when the split exceeds six times the sense amplifier's offset sigma plus the
-precharge imbalance that a write leaves (44.5 to 46.1 mV).
+precharge imbalance that a write leaves (39.2 to 40.7 mV).
 
 Every code passes at every corner, so the search keeps code 1. With 16
 rows a bit line of about 24 fF is discharged by a cell's read current of
@@ -366,11 +367,11 @@ table gives at codes 0 and 7.
 Corner        First  Kept  Split 0  Split 7  Write 0  Write 7
                            (mV)     (mV)     (ps)     (ps)
 ============  =====  ====  =======  =======  =======  =======
-tt_025C_1v80  0      1     1054     1054     805      1021
-ss_n40C_1v62  0      1     825      825      1244     1666
-fs_n40C_1v62  0      1     808      808      942      1211
-ff_125C_1v98  0      1     1294     1294     630      775
-sf_125C_1v98  0      1     1291     1291     734      913
+tt_025C_1v80  0      1     1048     1048     801      1016
+ss_n40C_1v62  0      1     819      819      1247     1670
+fs_n40C_1v62  0      1     801      801      944      1213
+ff_125C_1v98  0      1     1278     1278     625      770
+sf_125C_1v98  0      1     1283     1283     750      930
 ============  =====  ====  =======  =======  =======  =======
 
 8. Model
@@ -404,15 +405,16 @@ characterises the checkerboard, so the same-word reads are not compared.
 ============  ==========  ==========  =========
 Corner        Model (ns)  Macro (ns)  Error (%)
 ============  ==========  ==========  =========
-tt_025C_1v80  2.696       2.688       0.28
-ss_n40C_1v62  4.577       4.582       0.10
-fs_n40C_1v62  3.608       3.633       0.68
-ff_125C_1v98  2.258       2.272       0.61
-sf_125C_1v98  2.374       2.393       0.78
+tt_025C_1v80  2.774       2.770       0.14
+ss_n40C_1v62  4.624       4.620       0.08
+fs_n40C_1v62  3.592       3.598       0.16
+ff_125C_1v98  2.316       2.312       0.17
+sf_125C_1v98  2.446       2.434       0.48
 ============  ==========  ==========  =========
 
-The limit is 10%. The characterisation took 43 to 69 s a corner in CI,
-beside seven other runs, against the plan's one minute, which ss exceeds.
+The limit is 10%. The characterisation took 41 to 72 s a corner in CI
+(from the first deck written to the last log, beside seven other runs),
+against the plan's one minute, which fs exceeds.
 
 9. Blocks
 =========

@@ -32,10 +32,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
        and project row ``replica_tap_steps`` (smallest over largest step at
        least 0.5, tt, 0.90) with a planted fault that leaves one unit out of
        tap 1. The main bit line is fully discharged at every code, so a step
-       adds under 2 mV. The split at the trimmed code is above 760 mV at
+       adds under 2 mV. The split at the trimmed code is above 759 mV at
        every corner on the worse pattern (``read_access``, extracted, CI).
        Project row ``bitline_split_code0`` (at least 100 mV at code 0, ss
-       and fs cold, extracted): 790 and 763 mV (CI). The
+       and fs cold, extracted): 784.3 and 757.6 mV (CI). The
        ``model`` bench prints the first passing and kept codes and the split
        and write margin at codes 0 and 7 at every corner (datasheet,
        section 7): code 0 passes and code 1 is kept everywhere. The logic
@@ -140,9 +140,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
        saved, KLU.
      - CPU time of every deck at typical is in the README's results table.
        The characterisation in the ``model`` bench (timing, replica and
-       leakage decks) took 43 to 69 s a corner in CI, against the one
-       minute planned. The clean-clone ``.ci/run`` took 29.5 minutes of wall
-       time on eight cores and 184 minutes of CPU time.
+       leakage decks) took 41 to 72 s a corner in CI, against the one
+       minute planned. The clean-clone ``.ci/run`` of commit f4e0542 took
+       24.6 minutes of wall time on eight cores and 150 minutes of CPU
+       time.
    * - DR13
      - The footer sits at threshold when cold.
      - low
@@ -163,7 +164,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - The replica's bit-line, word-line and ``vcell`` wiring are set from
        the extracted array (12.1, 14.8 and 25.0 fF).
      - Every macro bench runs on the extracted array. ``read_access`` at ss
-       cold, extracted: 792 mV at the trimmed code and 790 mV
+       cold, extracted: 786.5 mV at the trimmed code and 784.3 mV
        at code 0 (CI). The model's timing deck takes the bit-line coupling
        to its pair and to the next column from the extraction too.
    * - DR16
@@ -175,14 +176,14 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Project row ``vcell_open_read`` (at least 90% at all five corners,
        extracted), and every read deck asserts that sense enable rises after
        the addressed word line has fallen below half swing. ``read_access``
-       at ss cold, extracted: 97.7%.
+       at ss cold, extracted: 95.5% (CI).
    * - DR17
      - The replica's supply leads the addressed row's.
      - medium
      - The half-size predecoder copy carries half a predecoder line's gate
        load, and the replica's ``vcell`` line has the extracted row's wiring.
      - Project row ``vcell_at_word_line`` (at least 95% at all five
-       corners, extracted). ``read_access`` at ss cold, extracted: 100.1%.
+       corners, extracted). ``read_access`` at ss cold, extracted: 100.5% (CI).
    * - DR18
      - No bench can see a fault of the address decoder.
      - medium
@@ -200,7 +201,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Project row ``write_flip_margin`` (at least 200 ps from the flip to
        the word line's fall, whole row written, codes 0 and 7, ss and fs
        cold, schematic with the extracted wiring). ``write_margin`` at fs
-       cold, extracted wiring: 927 ps at code 0 and 1193 ps at code 7
+       cold, extracted wiring: 931 ps at code 0 and 1196 ps at code 7
        (CI).
    * - DR20
      - The tap cannot move the ``vcell`` level at which the word line opens.
@@ -208,7 +209,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - That level is held with a fixed margin of 5% over the 90% rule.
      - ``vcell_at_word_line`` at the trimmed code on the extracted array, and project
        row ``vcell_at_word_line_code0`` at code 0 at ss and fs cold
-       (100.6% at both, extracted, CI). The search writes the
+       (100.5% at ss and 100.6% at fs, extracted, CI). The search writes the
        checkerboard at each code, and the logic bench's case with code-0 and
        code-1 writes failing keeps code 3 with ``trim_fail`` low.
    * - DR21

@@ -15,7 +15,9 @@ xtail tail  se    vss  vss  sky130_fd_pr__nfet_01v8     w=0.60 l=0.15 ad=0.174  
 
 * kickback compensation
 * The bit lines float when se rises, and the pair's channel and drain edges
-* would pull the high line down by over 200 mV. Each line carries an nfet
+* pull the high line down: by 232 mV at ss and 222 mV at fs cold with the
+* earlier, smaller pair and no compensation (design failure notes, section
+* 21), and the present pair is larger. Each line carries an nfet
 * with its gate on se and its source and drain on the line. As se rises, its
 * overlaps and, at the cold corners, its channel give most of that back. The
 * gate is low while the lines are restored, so it has no channel then and

@@ -59,7 +59,7 @@ inside the macro.
 ## 2. Results
 
 Every figure below comes from one whole `signoff run signoff/ninrow.toml` in a
-fresh clone of commit 3222ee6, run by `.ci/run` on this machine (eight
+fresh clone of commit f4e0542, run by `.ci/run` on this machine (eight
 ngspice runs at once, one thread each), unless the row names another run.
 Every bench that reads or writes the array ran at the tap code that the trim
 search kept on the model at the same corner, which was code 1 at every
@@ -73,32 +73,32 @@ taken from its run folder's files.
 
 | Figure (bench) | Value | Limit | Corners | Source | Time |
 |---|---|---|---|---|---|
-| Checkerboard and inverse, bits correct (`checkerboard`) | 512 | at least 512 | tt | extracted | 20.0 min |
-| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | extracted | 2.9 to 3.8 min |
+| Checkerboard and inverse, bits correct (`checkerboard`) | 512 | at least 512 | tt | extracted | 16.4 min |
+| Rows 0 and 15, bits correct (`edge_rows`) | 64 at every corner | at least 64 | all five | extracted | 3.1 to 3.8 min |
 | Rows 1 to 14 kept, bits (`edge_rows`) | 224 at every corner | at least 224 | all five | extracted | (same runs) |
-| Read access time, clock to data out, worse pattern (`read_access`) | 2.726 ns tt, 4.680 ns ss, 3.792 ns fs, 2.277 ns ff, 2.393 ns sf | at most 6 ns | all five | extracted | 4.0 to 4.8 min |
-| Bit-line split at sense enable, worse pattern (`read_access`) | 1005 mV tt, 792 mV ss, 765 mV fs, 1202 mV ff, 1216 mV sf | at least 100 mV | all five | extracted | (same runs) |
-| Bit-line split at tap code 0, project (`read_access`) | 790 mV ss, 763 mV fs | at least 100 mV | ss and fs cold | extracted | 5.2 and 4.7 min |
-| Read row supply while its word line is open, project (`read_access`) | 92.5% (sf) to 96.2% (fs) | at least 90% | all five | extracted | (same runs) |
-| Read row supply at the word line's rise, project (`read_access`) | 99.8% to 100.9%; 100.6% at code 0 at ss and fs | at least 95% | all five, and ss and fs at code 0 | extracted | (same runs) |
-| Model read access against the extracted macro's checkerboard access (`model`) | at most 0.78% (sf); 0.10% to 0.68% elsewhere | at most 10% | all five | model and extracted | 4.1 to 4.5 min |
-| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.5 min |
-| Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.6 min |
-| Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.1 min |
+| Read access time, clock to data out, worse pattern (`read_access`) | 2.781 ns tt, 4.714 ns ss, 3.680 ns fs, 2.328 ns ff, 2.443 ns sf | at most 6 ns | all five | extracted | 4.2 to 4.5 min |
+| Bit-line split at sense enable, worse pattern (`read_access`) | 998.2 mV tt, 786.5 mV ss, 759.5 mV fs, 1194 mV ff, 1211 mV sf | at least 100 mV | all five | extracted | (same runs) |
+| Bit-line split at tap code 0, project (`read_access`) | 784.3 mV ss, 757.6 mV fs | at least 100 mV | ss and fs cold | extracted | 3.7 and 3.9 min |
+| Read row supply while its word line is open, project (`read_access`) | 93.2% (sf) to 96.5% (fs) | at least 90% | all five | extracted | (same runs) |
+| Read row supply at the word line's rise, project (`read_access`) | 99.9% to 100.9%; 100.5% (ss) and 100.6% (fs) at code 0 | at least 95% | all five, and ss and fs at code 0 | extracted | (same runs) |
+| Model read access against the extracted macro's checkerboard access (`model`) | at most 0.48% (sf); 0.08% to 0.17% elsewhere | at most 10% | all five | model and extracted | 4.3 to 5.0 min |
+| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.0 min |
+| Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.3 min |
+| Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.2 min |
 | Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV | at least 50 mV, stretch 80 | tt, -40 and 125 C | schematic | about 0.5 s a sample |
 | Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV | at least 100 mV | tt, -40 and 125 C | schematic | about 1 s a sample |
-| Power, alternating reads and writes at 50 MHz (`rw_power`) | 228.7 uW (232.6 uW at VDDH, 3.94 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 8.1 min |
+| Power, alternating reads and writes at 50 MHz (`rw_power`) | 228.7 uW (232.6 uW at VDDH, 3.94 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 7.2 min |
 | Charge returned into VDDL an access (`rw_power`) | 112 fC (5.59 uA) | none | tt | extracted | (same run) |
 | Trim search bench around the model, failures and cases (`logic`) | 0 failures in 17 cases | 0 failures, at least 8 cases | none | logic | under 10 s |
 | Output bits unknown after either reset in Icarus (`logic`) | 0 | 0 | none | logic | (same run) |
-| Routed trim search: period, derate, route violations (`flow`) | 20 ns, 5%, 0 | at most 20 ns, at least 5%, 0 | none | sky130hd flow | 2.9 min |
+| Routed trim search: period, derate, route violations (`flow`) | 20 ns, 5%, 0 | at most 20 ns, at least 5%, 0 | none | sky130hd flow | 2.4 min |
 | Worst setup and hold slack, slow and fast corners (`flow`) | 4.99 and 0.27 ns slow, 5.73 and 0.098 ns fast | at least 0 | none | sky130hd flow | (same run) |
-| Decoder, addresses selecting exactly their row, project (`decoder`) | 16 at every corner | 16 | all five | schematic | about 0.6 min |
-| Unique words read in reverse order and written in a walk order, project (`address_walk`) | 256 and 256 | 256 and 256 | tt | extracted | 9.5 min |
-| Write flip to word-line close, project (`write_margin`) | 927 ps fs and 1215 ps ss at code 0, 1193 ps fs and 1631 ps ss at code 7 | at least 200 ps | ss and fs cold, codes 0 and 7 | schematic, extracted wiring | 1.1 to 1.5 min |
-| Replica tap steps, smallest over largest, project (`replica_taps`) | 0.90 (29.3 to 32.5 ps) | at least 0.5 | tt | schematic | 1.1 min |
-| Reference mode without VDDL, project (`no_vddl`) | 64 and 224 at tt and ss | 64 and 224 bits | tt, ss | extracted | 3.4 and 5.0 min |
-| Power-up, each supply first, project (`power_up`) | peak 0.073 mA on VDDH and 0.039 mA on VDDL, idle rows at 700 mV, row 5 read correctly, either order | peak below 10 mA, idle rows at most 800 mV | tt | extracted | 6.0 min |
+| Decoder, addresses selecting exactly their row, project (`decoder`) | 16 at every corner | 16 | all five | schematic | about 0.4 min |
+| Unique words read in reverse order and written in a walk order, project (`address_walk`) | 256 and 256 | 256 and 256 | tt | extracted | 8.4 min |
+| Write flip to word-line close, project (`write_margin`) | 931 ps fs and 1222 ps ss at code 0, 1196 ps fs and 1637 ps ss at code 7 | at least 200 ps | ss and fs cold, codes 0 and 7 | schematic, extracted wiring | 0.7 to 0.9 min |
+| Replica tap steps, smallest over largest, project (`replica_taps`) | 0.90 (29.3 to 32.5 ps) | at least 0.5 | tt | schematic | 0.9 min |
+| Reference mode without VDDL, project (`no_vddl`) | 64 and 224 at tt and ss | 64 and 224 bits | tt, ss | extracted | 2.9 and 3.6 min |
+| Power-up, each supply first, project (`power_up`) | peak 0.073 mA on VDDH and 0.039 mA on VDDL, idle rows at 700 mV, row 5 read correctly, either order | peak below 10 mA, idle rows at most 800 mV | tt | extracted | 4.6 and 4.8 min |
 | Sense-amplifier offset sigma, 50 samples, project (`sa_offset`) | 6.43 mV ss, 7.79 mV ff | at most 8.33 mV | ss cold, ff hot | schematic | about 6 s a sample |
 | Sense-amplifier trip-point shift with the held word, 50 samples, project (`sa_offset`) | at most 0.125 mV | at most 1 mV | ss cold, ff hot | schematic | (same runs) |
 | Input-pair overdrive after kickback on floating bit lines, project (`sa_decision`) | 179.4 mV ss, 163.4 mV fs | at least 150 mV | ss and fs cold | schematic, extracted wiring | 0.1 min |
@@ -115,14 +115,11 @@ keeping the first passing code without its extra step (logic bench). The
 layout fault (one row's pull-up source strap left out) fails LVS in the
 array's configuration.
 
-That clean-clone run of `.ci/run` took 1770 s (29.5 minutes) of wall time on
-eight cores, and its child processes used 180.5 minutes of user CPU time and
-3.4 minutes of system time, 184 CPU-minutes in all. A second clean-clone run
-of commit b5553a4, which changed only documents and tests, gave the same
-figures in 1652 s of wall time and 168.4 plus 3.3 CPU-minutes (172 in all).
-The CPU time thus sits at about the 180 CPU-minutes that a two-core CI
-machine can take within its 120-minute limit, which it would use for about
-90 minutes. The same-word reads of `read_access` added about 1.5 minutes to
+That clean-clone run of `.ci/run` took 1473 s (24.6 minutes) of wall time on
+eight cores, and its child processes used 146.6 minutes of user CPU time and
+3.2 minutes of system time, 150 CPU-minutes in all. The CPU time thus sits
+below the 180 CPU-minutes that a two-core CI machine can take within its
+120-minute limit, which it would use for about 75 minutes. The same-word reads of `read_access` added about 1.5 minutes to
 each of its seven runs. `make crossings` runs each block's shortest bench at the
 crossing corners and writes `doc/crossings.rst`. The datasheet
 (`doc/datasheet.rst`) holds the timing, power, margins, trim codes, model
