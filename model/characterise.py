@@ -2,9 +2,9 @@
 # ==========================================================================
 # characterise.py  Block runs that set the model's parameters
 # ==========================================================================
-"""Runs the three characterisation decks of the model at the corner that
-signoff sets, with the bit-line, word-line and row-supply wiring of the
-extracted array, and writes the model's parameter file.
+"""Runs the block characterisation of the model at the corner that signoff
+sets, with the bit-line, word-line and row-supply wiring of the extracted
+array, and writes the model's parameter file.
 
 Usage: characterise.py PARAMS_FILE [FOLDER]; the folder defaults to
 $SIGNOFF_DIR/characterise."""
@@ -22,10 +22,23 @@ from waves import MeasureError, supply  # noqa: E402
 # Pelgrom coefficient of the threshold of nfet_01v8_lvt, in mV um
 THRESHOLD_MISMATCH_MV_UM = 5.456
 
-TIMING = ["t_clk_en_ns", "t_en_vsel_ns", "t_vsel_wl_ns", "t_wl_open0_ns", "t_wlf_se_ns",
-          "t_se_dout_ns", "split0_mv", "bl_high_mv", "bl_slew_mv_per_ns", "imbalance_mv",
-          "t_flip_ns", "t_write_pulse0_ns"]
-TAPS = ["t_tap_step_ns"]
+# The two supplies that every stage is characterised at, in V
+SUPPLIES = {"lo": 1.62, "hi": 1.98}
+
+# the chain of control, replica and row runs, at each supply
+BLOCKS = ["t_clk_en_ns", "t_en_vok_ns", "t_vok_wle_ns", "t_wle_rdone_ns", "t_tap_step_ns", "t_rdone_wle_ns",
+          "t_rdone_wle_write_ns", "t_wle_wloff_ns", "t_wloff_se_ns", "t_wle_wl_ns", "t_wle_wlf_ns", "t_flip_ns",
+          "t_en_vsel_ns", "t_vsel_vcell_ns", "vcell_at_wl_pct", "imbalance_mv", "e_read_pj", "e_write_pj",
+          "e_din_pj", "e_ctrl_read_pj", "e_ctrl_write_pj", "e_replica_pj", "e_rowdec_pj", "e_row_supply_pj",
+          "e_columns_read_pj", "e_columns_write_pj"]
+EDGES = ["tpref", "spref", "tprer", "sprer", "tse", "sse", "tsef", "ssef", "twl", "swl", "twlf", "swlf",
+         "tvs", "tvc", "tvcf", "svcf", "step"]
+# the column runs, at each supply
+COLUMNS = ["t_se_dout_ns", "t_se_dout_same_ns", "split0_mv", "split7_mv", "split_same0_mv", "split_same7_mv",
+           "e_dout_pj"]
+# A stage that still moves by more than this in the chain's last pass has
+# not settled, and the run fails.
+SETTLED_PS = 5.0
 LEAKAGE = [f"i_{part}_ua_{state}" for state in ("rrdv", "vddh")
            for part in ("cells", "column", "switch_vddh", "switch_vddl", "periphery", "replica_vddl")]
 
@@ -65,23 +78,47 @@ def wiring(text):
 # --------------------------------------------------------------------------
 # Block runs
 # --------------------------------------------------------------------------
+def expect(found, names, run, folder):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{run} printed no {', '.join(missing)}; see {folder / (run + '.log')}")
+
+
+def timing_runs(folder, netlist):
+    """Stage figures at both supplies: the chain of control, replica and row
+    runs, then the column runs on the edges that the chain gave."""
+    wires = wiring(netlist)
+    found = decks.run(ROOT / "model" / "char_blocks.sp", folder, wires, "char_blocks")
+    params = {"sigma_offset_mv": pair_sigma_mv(netlist)}
+    for suffix, volts in SUPPLIES.items():
+        params[f"vdd_{suffix}_v"] = volts
+        expect(found, [f"{name}_{suffix}" for name in BLOCKS + ["pass_change_ps"]]
+               + [f"edge_{name}_{suffix}" for name in EDGES], "char_blocks", folder)
+        change = found[f"pass_change_ps_{suffix}"]
+        if change > SETTLED_PS:
+            raise MeasureError(f"a stage moved by {change:.3g} ps in the last pass at {volts} V, "
+                               f"more than {SETTLED_PS:g} ps")
+        params.update({f"{name}_{suffix}": found[f"{name}_{suffix}"] for name in BLOCKS})
+        values = dict(wires, vdd=f"{volts}")
+        values.update({name: f"{found[f'edge_{name}_{suffix}']:.6g}" for name in EDGES})
+        run = f"char_columns_{suffix}"
+        columns = decks.run(ROOT / "model" / "char_columns.sp", folder, values, run)
+        expect(columns, COLUMNS, run, folder)
+        params.update({f"{name}_{suffix}": columns[name] for name in COLUMNS})
+    return params
+
+
 def characterise(folder, leakage=True, timing=True):
     """The parameters of this corner; the trim search alone needs no leakage,
     and the idle power no timing."""
     netlist = Path(decks.environment("SIGNOFF_NETLIST")).read_text()
     params = {"vdd_v": supply("SIGNOFF_VDD"), "vddl_v": supply("SIGNOFF_VDDL")}
-    runs = []
     if timing:
-        params["sigma_offset_mv"] = pair_sigma_mv(netlist)
-        runs += [("char_timing", wiring(netlist), TIMING), ("char_taps", {}, TAPS)]
+        params.update(timing_runs(folder, netlist))
     if leakage:
-        runs.append(("char_leakage", {}, LEAKAGE))
-    for name, values, expected in runs:
-        found = decks.run(ROOT / "model" / f"{name}.sp", folder, values, name)
-        missing = [figure for figure in expected if figure not in found]
-        if missing:
-            raise MeasureError(f"{name} printed no {', '.join(missing)}; see {folder / (name + '.log')}")
-        params.update({figure: found[figure] for figure in expected})
+        found = decks.run(ROOT / "model" / "char_leakage.sp", folder, {}, "char_leakage")
+        expect(found, LEAKAGE, "char_leakage", folder)
+        params.update({figure: found[figure] for figure in LEAKAGE})
     return params
 
 
