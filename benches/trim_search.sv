@@ -33,6 +33,9 @@ module trim_search;
   // ------------------------------------------------------------------------
   // Figures of the model at codes 0 and 7 and at the kept code
   // ------------------------------------------------------------------------
+  // The search reads checkerboards, and trimmed.py compares access_ns with
+  // the transistors' checkerboard read, so the plain names are checkerboard
+  // figures. The same-word read is printed beside them at the kept code.
   task automatic report_figures(input int kept);
     int first;
     first = -1;
@@ -43,13 +46,15 @@ module trim_search;
     $display("trim_fail = %0d", trim_fail);
     $display("required_mv = %.3f", macro.required_mv());
     for (int code = 0; code < 8; code += 7) begin
-      $display("access_code%0d_ns = %.4f", code, macro.access_ns(code));
-      $display("split_code%0d_mv = %.2f", code, macro.split_mv(code));
+      $display("access_code%0d_ns = %.4f", code, macro.access_pattern_ns(code, 1'b0));
+      $display("split_code%0d_mv = %.2f", code, macro.split_pattern_mv(code, 1'b0));
       $display("write_margin_code%0d_ns = %.4f", code, macro.write_margin_ns(code));
     end
-    $display("access_ns = %.4f", macro.access_ns(kept));
-    $display("split_mv = %.2f", macro.split_mv(kept));
+    $display("access_ns = %.4f", macro.access_pattern_ns(kept, 1'b0));
+    $display("split_mv = %.2f", macro.split_pattern_mv(kept, 1'b0));
     $display("write_margin_ns = %.4f", macro.write_margin_ns(kept));
+    $display("access_same_ns = %.4f", macro.access_pattern_ns(kept, 1'b1));
+    $display("split_same_mv = %.2f", macro.split_pattern_mv(kept, 1'b1));
     if (macro.leakage_loaded) macro.report_idle_power();
   endtask
 

@@ -378,13 +378,35 @@ sf_125C_1v98  0      1     1283     1283     750      930
 ========
 
 ``model/ninrow_model.sv`` has the macro's pins, with VDDH and VDDL as real
-inputs. Its access time is the sum of six stage delays, with the word line
-held open 30.9 ps longer for each tap step at tt (``model`` bench, CI). A read returns its
-word when the split at sense enable exceeds the required input, and an
-unknown word otherwise. A write stores its word when the write pulse exceeds
-the cell's flip time, and leaves the row unknown otherwise. Idle power is
-the sum of each block's leakage in its state. While ``rrdv_en`` is high and
-VDDL is below 0.63 V, every idle row is unknown.
+inputs. Its read access is the sum of the stages from ``clk`` to ``en``,
+``vok``, ``wle``, ``rdone``, the fall of ``wle``, ``wloff``, ``se`` and
+``dout``, each from its own block run, with the replica column's delay per
+tap step added for each step of the code. Every figure is characterised at
+two supplies (``vdd_lo_v`` and ``vdd_hi_v``) and taken on the straight line
+through both at the present ``vddh``, which also holds outside them. Before
+``vddh`` is driven above 0 V the corner's own VDDH is used.
+
+A word is read on the same-word pattern when any two neighbouring bits are
+equal, and as a checkerboard otherwise. Each pattern has its own sense
+delay and its own bit-line split at codes 0 and 7, with the split straight
+in the code between them. A read returns its word when the split of its
+pattern exceeds six offset sigmas plus the precharge imbalance of a write,
+and an unknown word otherwise. In a write the control holds ``wle`` high
+for its own write delay after ``rdone``. The write stores its word when the
+word line's pulse exceeds the cell's flip time, and leaves the row unknown
+otherwise. The functions without a pattern give the worse of the two.
+
+Each access adds its energy at the present supply to a running total: a
+read adds its base energy and a further charge for each ``dout`` bit that
+changes, and a write adds its base energy and a further charge for each
+``din`` bit that differs from the last word written. Average power over a
+window is the energy of its accesses over its length, plus the idle power
+of the rows in the state that ``rrdv_en`` sets. Idle power is the sum of
+each block's leakage in its state, at the corner's own supplies. While
+``rrdv_en`` is high and VDDL is below 0.63 V, every idle row is unknown.
+``benches/model_power.sv`` runs the accesses of ``rw_power`` on the model
+at the corner's supply and averages over the same cycles as the transistor
+bench.
 
 The parameters come from three decks that ``model/characterise.py`` runs at
 the corner through the sign-off command's header and netlist: the access of

@@ -19,30 +19,44 @@ module ninrow_model (
   // ------------------------------------------------------------------------
   // Parameters from the block runs of one corner
   // ------------------------------------------------------------------------
-  // Times in ns, voltages in mV, currents in uA. load() reads them from the
-  // file that model/characterise.py writes.
-  real vdd_v;                  // VDDH of the characterisation
-  real vddl_v;                 // VDDL of the characterisation
-  real t_clk_en;               // clock buffer and input latch
-  real t_en_vsel;              // predecoder and row driver to vsel_n
-  real t_vsel_wl;              // vcell rise and word line to half swing
-  real t_wl_open0;             // word line open at tap code 0
-  real t_tap_step;             // replica delay added by one tap step
-  real t_wlf_se;               // word line below half swing to sense enable
-  real t_se_dout;              // sense amplifier, output latch and buffer
-  real split0_mv;              // bit-line split at sense enable, code 0
-  real bl_high_mv;             // high bit line at sense enable
-  real bl_slew_mv_per_ns;      // fall of the low line as the word line closes
-  real imbalance_mv;           // precharge imbalance left by a write
-  real sigma_offset_mv;        // sense-amplifier offset sigma from its pair size
-  real t_flip;                 // word line to cell flip, whole row written
-  real t_write_pulse0;         // write word-line pulse at code 0
-  real i_cells_ua[2];          // one column of 16 cells, [0] rows at VDDL, [1] at VDDH
-  real i_column_ua[2];         // one column's periphery
-  real i_switch_vddh_ua[2];    // one row switch, VDDH pin
-  real i_switch_vddl_ua[2];    // one row switch, VDDL pin
-  real i_periphery_ua[2];      // control, row decoder and replica, VDDH pin
-  real i_replica_vddl_ua[2];   // replica cells, VDDL pin
+  // Times in ns, voltages in mV, energies in pJ, currents in uA. load() reads
+  // them from the file that model/characterise.py writes. Each block figure
+  // is held at both characterised supplies, [0] at vdd_lo_v and [1] at
+  // vdd_hi_v.
+  real vdd_v;                     // VDDH of the corner
+  real vddl_v;                    // VDDL of the corner
+  real vdd_lo_v;
+  real vdd_hi_v;
+  real sigma_offset_mv;           // sense-amplifier offset sigma from its pair size
+  real t_clk_en[2];               // clk to en
+  real t_en_vok[2];               // replica supply path and its detector
+  real t_vok_wle[2];              // vok to wle rise
+  real t_wle_rdone[2];            // replica column at tap code 0
+  real t_tap_step[2];             // replica delay added by one tap step
+  real t_rdone_wle[2];            // rdone to wle fall, read
+  real t_rdone_wle_write[2];      // rdone to wle fall, write, with its write delay
+  real t_wle_wloff[2];            // replica word-line close detector
+  real t_wloff_se[2];             // wloff to se
+  real t_se_dout[2];              // sense amplifier to dout, checkerboard
+  real t_se_dout_same[2];         // sense amplifier to dout, same-word pattern
+  real t_wle_wl[2];               // row driver, word line rise
+  real t_wle_wlf[2];              // row driver, word line fall
+  real t_flip[2];                 // word line to cell flip in a write
+  real split0_mv[2];              // bit-line split at se, checkerboard, code 0
+  real split7_mv[2];              // the same at code 7
+  real split_same0_mv[2];         // bit-line split at se, same-word pattern, code 0
+  real split_same7_mv[2];         // the same at code 7
+  real imbalance_mv[2];           // precharge imbalance left by a write
+  real e_read_pj[2];              // read with no dout bit changing
+  real e_write_pj[2];             // write with no din bit changing
+  real e_dout_pj[2];              // each dout bit that changes in a read
+  real e_din_pj[2];               // each din bit that changes in a write
+  real i_cells_ua[2];             // one column of 16 cells, [0] rows at VDDL, [1] at VDDH
+  real i_column_ua[2];            // one column's periphery
+  real i_switch_vddh_ua[2];       // one row switch, VDDH pin
+  real i_switch_vddl_ua[2];       // one row switch, VDDL pin
+  real i_periphery_ua[2];         // control, row decoder and replica, VDDH pin
+  real i_replica_vddl_ua[2];      // replica cells, VDDL pin
   bit  loaded;
   bit  leakage_loaded;
 
@@ -68,6 +82,27 @@ module ninrow_model (
     return 1'b0;
   endfunction
 
+  // A name of the block runs is one with a supply suffix, or one of the
+  // supplies and the offset that come with them. Icarus 13 crashes on a
+  // string declared inside a foreach body, so it is declared above the loop.
+  function automatic bit has_block_figures();
+    string suffix;
+    foreach (names[index]) begin
+      suffix = names[index].substr(names[index].len() - 3, names[index].len() - 1);
+      if (suffix == "_lo" || suffix == "_hi") return 1'b1;
+    end
+    return has("vdd_lo_v") || has("vdd_hi_v") || has("sigma_offset_mv");
+  endfunction
+
+  function automatic bit has_leakage();
+    string prefix;
+    foreach (names[index]) begin
+      prefix = names[index].substr(0, 1);
+      if (prefix == "i_") return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
   task automatic load(input string path);
     int    file, count;
     string name;
@@ -88,33 +123,54 @@ module ninrow_model (
     end
     $fclose(file);
 
-    vdd_v             = value_of(path, "vdd_v");
-    vddl_v            = value_of(path, "vddl_v");
+    vdd_v  = value_of(path, "vdd_v");
+    vddl_v = value_of(path, "vddl_v");
 
+    // Block runs
     // A file of the leakage runs alone serves the idle power and no access.
-    if (has("t_clk_en_ns")) begin
-      t_clk_en          = value_of(path, "t_clk_en_ns");
-      t_en_vsel         = value_of(path, "t_en_vsel_ns");
-      t_vsel_wl         = value_of(path, "t_vsel_wl_ns");
-      t_wl_open0        = value_of(path, "t_wl_open0_ns");
-      t_tap_step        = value_of(path, "t_tap_step_ns");
-      t_wlf_se          = value_of(path, "t_wlf_se_ns");
-      t_se_dout         = value_of(path, "t_se_dout_ns");
-      split0_mv         = value_of(path, "split0_mv");
-      bl_high_mv        = value_of(path, "bl_high_mv");
-      bl_slew_mv_per_ns = value_of(path, "bl_slew_mv_per_ns");
-      imbalance_mv      = value_of(path, "imbalance_mv");
-      sigma_offset_mv   = value_of(path, "sigma_offset_mv");
-      t_flip            = value_of(path, "t_flip_ns");
-      t_write_pulse0    = value_of(path, "t_write_pulse0_ns");
+    // Once any figure of the block runs is in the file, all of them must be.
+    if (has_block_figures()) begin
+      vdd_lo_v        = value_of(path, "vdd_lo_v");
+      vdd_hi_v        = value_of(path, "vdd_hi_v");
+      sigma_offset_mv = value_of(path, "sigma_offset_mv");
+      if (vdd_hi_v <= vdd_lo_v)
+        $fatal(1, "ninrow_model: %s: vdd_hi_v %g is not above vdd_lo_v %g", path, vdd_hi_v, vdd_lo_v);
+      for (int side = 0; side < 2; side++) begin
+        string suffix;
+        suffix = (side == 1) ? "_hi" : "_lo";
+        t_clk_en[side]          = value_of(path, {"t_clk_en_ns", suffix});
+        t_en_vok[side]          = value_of(path, {"t_en_vok_ns", suffix});
+        t_vok_wle[side]         = value_of(path, {"t_vok_wle_ns", suffix});
+        t_wle_rdone[side]       = value_of(path, {"t_wle_rdone_ns", suffix});
+        t_tap_step[side]        = value_of(path, {"t_tap_step_ns", suffix});
+        t_rdone_wle[side]       = value_of(path, {"t_rdone_wle_ns", suffix});
+        t_rdone_wle_write[side] = value_of(path, {"t_rdone_wle_write_ns", suffix});
+        t_wle_wloff[side]       = value_of(path, {"t_wle_wloff_ns", suffix});
+        t_wloff_se[side]        = value_of(path, {"t_wloff_se_ns", suffix});
+        t_se_dout[side]         = value_of(path, {"t_se_dout_ns", suffix});
+        t_se_dout_same[side]    = value_of(path, {"t_se_dout_same_ns", suffix});
+        t_wle_wl[side]          = value_of(path, {"t_wle_wl_ns", suffix});
+        t_wle_wlf[side]         = value_of(path, {"t_wle_wlf_ns", suffix});
+        t_flip[side]            = value_of(path, {"t_flip_ns", suffix});
+        split0_mv[side]         = value_of(path, {"split0_mv", suffix});
+        split7_mv[side]         = value_of(path, {"split7_mv", suffix});
+        split_same0_mv[side]    = value_of(path, {"split_same0_mv", suffix});
+        split_same7_mv[side]    = value_of(path, {"split_same7_mv", suffix});
+        imbalance_mv[side]      = value_of(path, {"imbalance_mv", suffix});
+        e_read_pj[side]         = value_of(path, {"e_read_pj", suffix});
+        e_write_pj[side]        = value_of(path, {"e_write_pj", suffix});
+        e_dout_pj[side]         = value_of(path, {"e_dout_pj", suffix});
+        e_din_pj[side]          = value_of(path, {"e_din_pj", suffix});
+      end
       loaded = 1;
     end
 
-    // A file for the trim search alone may leave out the leakage runs.
-    leakage_loaded = has("i_cells_ua_rrdv");
+    // Leakage runs
+    // A file for the trim search alone may leave them out.
+    leakage_loaded = has_leakage();
     if (leakage_loaded) for (int state = 0; state < 2; state++) begin
       string suffix;
-      suffix = state ? "vddh" : "rrdv";
+      suffix = (state == 1) ? "vddh" : "rrdv";
       i_cells_ua[state]        = value_of(path, {"i_cells_ua_", suffix});
       i_column_ua[state]       = value_of(path, {"i_column_ua_", suffix});
       i_switch_vddh_ua[state]  = value_of(path, {"i_switch_vddh_ua_", suffix});
@@ -131,47 +187,142 @@ module ninrow_model (
   end
 
   // ------------------------------------------------------------------------
-  // Equations
+  // Supply scaling
   // ------------------------------------------------------------------------
-  // The tap adds equal steps of replica delay, which hold the word line open
-  // longer in a read and lengthen the write pulse by the same amount.
-  function automatic real word_line_open_ns(input int code);
-    return t_wl_open0 + code * t_tap_step;
+  // The figures follow vddh once it is driven above 0 V, and the corner's
+  // own vdd_v before that, so a bench may ask for them at time 0. Outside
+  // the two characterised supplies the line is extended.
+  function automatic real supply_v();
+    return vddh > 0.0 ? vddh : vdd_v;
+  endfunction
+
+  function automatic real scaled(input real low, input real high);
+    if (!loaded) $fatal(1, "ninrow_model: no block figures were loaded");
+    return low + (high - low) * (supply_v() - vdd_lo_v) / (vdd_hi_v - vdd_lo_v);
+  endfunction
+
+  function automatic real tap_step_ns();
+    return scaled(t_tap_step[0], t_tap_step[1]);
+  endfunction
+
+  function automatic real replica_ns(input int code);
+    return scaled(t_wle_rdone[0], t_wle_rdone[1]) + code * tap_step_ns();
+  endfunction
+
+  // ------------------------------------------------------------------------
+  // Read and write timing
+  // ------------------------------------------------------------------------
+  // same: some two neighbouring bits of the word are equal, so a high bit
+  // line has a falling line beside it. Otherwise the word is a checkerboard.
+  function automatic bit same_word(input logic [15:0] word);
+    return |(word[15:1] ~^ word[14:0]);
+  endfunction
+
+  function automatic real access_pattern_ns(input int code, input bit same);
+    return scaled(t_clk_en[0], t_clk_en[1]) + scaled(t_en_vok[0], t_en_vok[1])
+         + scaled(t_vok_wle[0], t_vok_wle[1]) + replica_ns(code)
+         + scaled(t_rdone_wle[0], t_rdone_wle[1]) + scaled(t_wle_wloff[0], t_wle_wloff[1])
+         + scaled(t_wloff_se[0], t_wloff_se[1])
+         + (same ? scaled(t_se_dout_same[0], t_se_dout_same[1]) : scaled(t_se_dout[0], t_se_dout[1]));
   endfunction
 
   function automatic real access_ns(input int code);
-    return t_clk_en + t_en_vsel + t_vsel_wl + word_line_open_ns(code) + t_wlf_se + t_se_dout;
+    real checkerboard, same;
+    checkerboard = access_pattern_ns(code, 1'b0);
+    same         = access_pattern_ns(code, 1'b1);
+    return same > checkerboard ? same : checkerboard;
   endfunction
 
-  // The low line keeps falling at its closing slew until the word line
-  // closes, and the split can never exceed the high line.
-  function automatic real split_mv(input int code);
-    real split;
-    split = split0_mv + bl_slew_mv_per_ns * code * t_tap_step;
-    return split < bl_high_mv ? split : bl_high_mv;
+  function automatic real word_line_open_ns(input int code);
+    return replica_ns(code) + scaled(t_rdone_wle[0], t_rdone_wle[1])
+         + scaled(t_wle_wlf[0], t_wle_wlf[1]) - scaled(t_wle_wl[0], t_wle_wl[1]);
   endfunction
 
-  function automatic real required_mv();
-    return SIGMAS * sigma_offset_mv + imbalance_mv;
+  function automatic real write_pulse_ns(input int code);
+    return replica_ns(code) + scaled(t_rdone_wle_write[0], t_rdone_wle_write[1])
+         + scaled(t_wle_wlf[0], t_wle_wlf[1]) - scaled(t_wle_wl[0], t_wle_wl[1]);
   endfunction
 
   function automatic real write_margin_ns(input int code);
-    return t_write_pulse0 + code * t_tap_step - t_flip;
-  endfunction
-
-  function automatic bit read_ok(input int code);
-    return split_mv(code) > required_mv();
+    return write_pulse_ns(code) - scaled(t_flip[0], t_flip[1]);
   endfunction
 
   function automatic bit write_ok(input int code);
     return write_margin_ns(code) > 0.0;
   endfunction
 
+  // ------------------------------------------------------------------------
+  // Read margin
+  // ------------------------------------------------------------------------
+  // The split is a straight line in the code between codes 0 and 7.
+  function automatic real split_pattern_mv(input int code, input bit same);
+    real first, last;
+    if (same) begin
+      first = scaled(split_same0_mv[0], split_same0_mv[1]);
+      last  = scaled(split_same7_mv[0], split_same7_mv[1]);
+    end else begin
+      first = scaled(split0_mv[0], split0_mv[1]);
+      last  = scaled(split7_mv[0], split7_mv[1]);
+    end
+    return first + (last - first) * code / 7.0;
+  endfunction
+
+  function automatic real split_mv(input int code);
+    real checkerboard, same;
+    checkerboard = split_pattern_mv(code, 1'b0);
+    same         = split_pattern_mv(code, 1'b1);
+    return same < checkerboard ? same : checkerboard;
+  endfunction
+
+  function automatic real required_mv();
+    return SIGMAS * sigma_offset_mv + scaled(imbalance_mv[0], imbalance_mv[1]);
+  endfunction
+
+  function automatic bit read_pattern_ok(input int code, input bit same);
+    return split_pattern_mv(code, same) > required_mv();
+  endfunction
+
+  function automatic bit read_ok(input int code);
+    return split_mv(code) > required_mv();
+  endfunction
+
+  // ------------------------------------------------------------------------
+  // Access energy
+  // ------------------------------------------------------------------------
+  // An unknown bit counts as a change.
+  function automatic int changed_bits(input logic [15:0] previous, input logic [15:0] latest);
+    logic [15:0] difference;
+    int          count;
+    difference = previous ^ latest;
+    count = 0;
+    for (int index = 0; index < 16; index++) if (difference[index] !== 1'b0) count++;
+    return count;
+  endfunction
+
+  function automatic real read_energy_pj(input int changed);
+    return scaled(e_read_pj[0], e_read_pj[1]) + changed * scaled(e_dout_pj[0], e_dout_pj[1]);
+  endfunction
+
+  function automatic real write_energy_pj(input int changed);
+    return scaled(e_write_pj[0], e_write_pj[1]) + changed * scaled(e_din_pj[0], e_din_pj[1]);
+  endfunction
+
+  // An access with unknown inputs has no known energy, so it adds NaN and
+  // every window that holds it reads NaN.
+  function automatic real not_a_number();
+    real zero;
+    zero = 0.0;
+    return zero / zero;
+  endfunction
+
+  // ------------------------------------------------------------------------
+  // Idle power
+  // ------------------------------------------------------------------------
   // Idle power is the sum of V x I at every pin of every block, with sign.
   // state 0: idle rows at VDDL; state 1: every row at VDDH.
   function automatic real array_power_uw(input int state);
     if (!leakage_loaded) $fatal(1, "ninrow_model: no leakage parameters were loaded");
-    return COLUMNS * (state ? vdd_v : vddl_v) * i_cells_ua[state];
+    return COLUMNS * (state == 1 ? vdd_v : vddl_v) * i_cells_ua[state];
   endfunction
 
   function automatic real switch_power_uw(input int state);
@@ -195,7 +346,7 @@ module ninrow_model (
     $display("idle_power_ratio = %.4f", idle_power_uw(1) / idle_power_uw(0));
     for (int state = 0; state < 2; state++) begin
       string name;
-      name = state ? "vddh" : "rrdv";
+      name = (state == 1) ? "vddh" : "rrdv";
       $display("array_power_%s_uw = %.6g", name, array_power_uw(state));
       $display("switch_power_%s_uw = %.6g", name, switch_power_uw(state));
       $display("periphery_power_%s_uw = %.6g", name, periphery_power_uw(state));
@@ -203,21 +354,56 @@ module ninrow_model (
   endtask
 
   // ------------------------------------------------------------------------
+  // Average power
+  // ------------------------------------------------------------------------
+  // Every access is logged at its clock edge. The window takes the accesses
+  // from start_ns up to but not including stop_ns, and the leakage of the
+  // rows' present state (rrdv_en) over its whole length.
+  real energy_pj = 0.0;
+  real access_times_ns[$];
+  real access_energies_pj[$];
+
+  task automatic log_access(input real energy);
+    energy_pj += energy;
+    access_times_ns.push_back($realtime);
+    access_energies_pj.push_back(energy);
+  endtask
+
+  function automatic real average_power_uw(input real start_ns, input real stop_ns);
+    real total;
+    if (stop_ns <= start_ns) $fatal(1, "ninrow_model: window %g to %g ns is empty", start_ns, stop_ns);
+    if ($isunknown(rrdv_en)) return not_a_number();
+    total = 0.0;
+    foreach (access_times_ns[index])
+      if (access_times_ns[index] >= start_ns && access_times_ns[index] < stop_ns)
+        total += access_energies_pj[index];
+    return 1.0e3 * total / (stop_ns - start_ns) + idle_power_uw(rrdv_en ? 0 : 1);
+  endfunction
+
+  // ------------------------------------------------------------------------
   // Array
   // ------------------------------------------------------------------------
   logic [15:0] memory [ROWS];
+  logic [15:0] last_din;
+  logic [15:0] last_dout;
   wire         retention_lost = rrdv_en && (vddl < VDDL_OK);
 
-  initial dout = 'x;
+  initial begin
+    dout      = 'x;
+    last_din  = 'x;
+    last_dout = 'x;
+  end
 
   // Idle rows sit on a dead rail while RRDV is on and VDDL is not good.
   always @(retention_lost) if (retention_lost)
     for (int row = 0; row < ROWS; row++) memory[row] = 'x;
 
   always @(posedge clk) if (ce === 1'b1) begin
-    int         code;
-    real        delay;
-    logic [8:0] controls;
+    int          code;
+    real         delay;
+    bit          same;
+    logic [8:0]  controls;
+    logic [15:0] word;
     if (!loaded) $fatal(1, "ninrow_model: accessed before its parameters were loaded");
 
     // Icarus 13 reports every inline concatenation of this width as unknown,
@@ -225,13 +411,29 @@ module ninrow_model (
     controls = {we, addr, tap, rrdv_en};
     if ($isunknown(controls)) begin
       for (int row = 0; row < ROWS; row++) memory[row] = 'x;
+      last_din  <= 'x;
+      last_dout <= 'x;
       dout <= #(access_ns(7)) 'x;
+      log_access(not_a_number());
     end else begin
-      code = tap;
-      if (we) memory[addr] = write_ok(code) ? din : 'x;
-      else begin
-        delay = access_ns(code);
-        dout <= #(delay) read_ok(code) ? memory[addr] : 'x;
+      code = 32'(tap);
+      if (we) begin
+        memory[addr] = write_ok(code) ? din : 'x;
+        log_access(write_energy_pj(changed_bits(last_din, din)));
+        last_din <= din;
+      end else begin
+        word = memory[addr];
+        if ($isunknown(word)) begin
+          delay = access_ns(code);
+          if (!read_ok(code)) word = 'x;
+        end else begin
+          same  = same_word(word);
+          delay = access_pattern_ns(code, same);
+          if (!read_pattern_ok(code, same)) word = 'x;
+        end
+        log_access(read_energy_pj(changed_bits(last_dout, word)));
+        last_dout <= word;
+        dout <= #(delay) word;
       end
       if (retention_lost) memory[addr] = 'x;
     end

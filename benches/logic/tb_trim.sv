@@ -10,7 +10,7 @@ module tb_trim;
   localparam int  SEARCH_LIMIT = 2000;      // cycles
   localparam int  HOST_LIMIT   = 2000;      // cycles
   localparam real RUN_LIMIT    = 1.0e7;     // ns
-  localparam real SLEW         = 100.0;     // mV/ns, about 3 mV per tap step
+  localparam real SPLIT_STEP   = 3.0;       // mV per tap step
 
   localparam logic [15:0] EVEN_ROW = 16'hAAAA;
   localparam logic [15:0] ODD_ROW  = 16'h5555;
@@ -109,15 +109,26 @@ module tb_trim;
     vddh = macro.vdd_v;
   endtask
 
-  // Reads pass from this code upward. The typical slew gives only a few uV
-  // per step, so it is raised to place the threshold between two codes.
+  // Reads pass from this code upward, with the threshold halfway between two
+  // codes at the case's vddh. Both patterns get the same split, so a host
+  // word that is not a checkerboard reads at the same codes.
   task automatic reads_from(input int code);
-    macro.bl_slew_mv_per_ns = SLEW;
-    macro.split0_mv = macro.required_mv() - (code - 0.5) * SLEW * macro.t_tap_step;
+    real first;
+    first = macro.required_mv() - (code - 0.5) * SPLIT_STEP;
+    for (int side = 0; side < 2; side++) begin
+      macro.split0_mv[side]      = first;
+      macro.split7_mv[side]      = first + 7 * SPLIT_STEP;
+      macro.split_same0_mv[side] = first;
+      macro.split_same7_mv[side] = first + 7 * SPLIT_STEP;
+    end
   endtask
 
+  // Writes pass from this code upward, with the flip time halfway between
+  // the write pulses of this code and the one below.
   task automatic writes_from(input int code);
-    macro.t_flip = macro.t_write_pulse0 + (code - 0.5) * macro.t_tap_step;
+    real flip;
+    flip = 0.5 * (macro.write_pulse_ns(code - 1) + macro.write_pulse_ns(code));
+    for (int side = 0; side < 2; side++) macro.t_flip[side] = flip;
   endtask
 
   function automatic int first_passing();
