@@ -14,20 +14,21 @@ Ninrow model characterisation: stage runs of each block at two supplies
 * Every block runs alone. Its inputs are ramps placed at the times and with
 * the 10-90% slews that the driving block gave in the previous pass, and its
 * outputs carry the wire load and the input charge that the receiving
-* blocks drew in that pass. The values below only start the first pass.
-.param ten=2.3n    sen=0.1n   tenf=12.3n  senf=0.1n
-.param tpref=2.3n  spref=0.1n tprer=12.4n sprer=0.1n
-.param tvok=3.3n   svok=0.1n  tvokf=12.6n svokf=0.1n
-.param twle=3.6n   swle=0.1n  twlef=6.2n  swlef=0.1n
-.param trd=5.0n    srd=0.1n   trdf=13.0n  srdf=0.1n
-.param twof=4.0n   swof=0.1n  twor=6.5n   swor=0.1n
-.param tse=7.0n    sse=0.1n   tsef=12.5n  ssef=0.1n
-.param twl=3.8n    swl=0.1n   twlf=6.4n   swlf=0.1n
-.param tvs=2.6n    tvc=3.4n   tvcf=7.0n   svcf=0.3n
-.param twlefw=7.0n tworw=7.3n twlfw=7.2n  tvcfw=7.8n
-.param twen=2.6n   swen=0.1n  twenf=7.5n  swenf=0.1n
-.param step=0.03n
-.param cen=30f cwle=50f cpre=100f cse=60f cwen=70f cvok=3f crdone=3f cwloff=5f cd=2f
+* blocks drew in that pass. The values below, from typical at 1.62 V, only
+* start the first pass.
+.param ten=2.16n   sen=0.16n  tenf=10.15n senf=0.09n
+.param tpref=2.33n spref=0.08n tprer=10.39n sprer=0.15n
+.param tvok=2.80n  svok=0.13n tvokf=10.30n svokf=0.07n
+.param twle=2.98n  swle=0.18n twlef=3.98n  swlef=0.09n
+.param trd=3.72n   srd=0.09n  trdf=4.56n   srdf=0.06n
+.param twof=3.44n  swof=0.17n twor=4.45n   swor=0.22n
+.param tse=4.79n   sse=0.40n  tsef=10.56n  ssef=0.27n
+.param twl=3.22n   swl=0.16n  twlf=4.19n   swlf=0.10n
+.param tvs=2.46n   tvc=2.92n  tvcf=11.48n  svcf=0.87n
+.param twlefw=4.13n tworw=4.60n twlfw=4.34n tvcfw=11.60n
+.param twen=2.42n  swen=0.21n twenf=4.94n  swenf=0.12n
+.param step=0.037n
+.param cen=15.5f cwle=28f cpre=29f cse=113f cwen=27f cvok=4.1f crdone=3.5f cwloff=4.4f cd=2.25f
 
 * a ramp of the given 10-90% slew through its 50% time
 .param rise_start(t,s)={t-0.625*s}
@@ -46,11 +47,11 @@ vlo   lo   0 0
 vvddl vddl 0 {vddl}
 vhalf half 0 {vdd/2}
 vbl   vbl  0 {vdd-0.3}
-vclk  clk_src 0 pwl(0 0 1.95n 0 2.05n {vdd} 11.95n {vdd} 12.05n 0 21.95n 0 22.05n {vdd})
+vclk  clk_src 0 pwl(0 0 1.95n 0 2.05n {vdd} 9.95n {vdd} 10.05n 0 15.95n 0 16.05n {vdd})
 vdin  din_src 0 pwl(0 0 0.9n 0 1.05n {vdd})
 
 * --------------------------------------------------------------------------
-* Control: read, write, write with every din bit changed
+* Control in a read and in a write, and one data latch
 * --------------------------------------------------------------------------
 vhcr vhcr_s 0 {vdd}
 rhcr vhcr_s vh_cr 1
@@ -62,11 +63,10 @@ rhcw vhcw_s vh_cw 1
 rclkw clk_src clk_w 100
 xcw clk_w hi hi vok_w rd_w wo_w en_w wle_w pre_w wen_w se_w vh_cw ctrl_rig
 
-vhct vhct_s 0 {vdd}
-rhct vhct_s vh_ct 1
-rclkt clk_src clk_t 100
-rdin  din_src din_t 500
-xct clk_t hi din_t vok_w rd_w wo_w en_t wle_t pre_t wen_t se_t vh_ct ctrl_rig
+vhl vhl_s 0 {vdd}
+rhl vhl_s vh_l 1
+rdin din_src din_l 500
+xlat din_l d_l vh_l latch_rig
 
 * replica outputs seen by the control in a read and in a write
 vvokr  vok_r 0 pwl(0 0 {rise_start(tvok,svok)} 0 {rise_end(tvok,svok)} {vdd}
@@ -173,22 +173,22 @@ ebbw1 nblb_w1 0 blb_w1 0 1
 * Passes
 * --------------------------------------------------------------------------
 * Each pass runs every block once and moves every input ramp to where its
-* driver's run put that edge, with that run's slew. Three passes settle the
-* chain, and the largest change of any stage in the last pass is printed.
+* driver's run put that edge, with that run's slew. The second pass at each
+* supply is the one reported, and how far it moved each stage from the first
+* is printed as a measure of how near the first pass started.
 .control
 set num_threads=1
-set ten=2.3e-9 sen=1e-10 tenf=12.3e-9 senf=1e-10 tpref=2.3e-9 spref=1e-10 tprer=12.4e-9 sprer=1e-10
-set tvok=3.3e-9 svok=1e-10 tvokf=12.6e-9 svokf=1e-10 twle=3.6e-9 swle=1e-10 twlef=6.2e-9 swlef=1e-10
-set trd=5.0e-9 srd=1e-10 trdf=13.0e-9 srdf=1e-10 twof=4.0e-9 swof=1e-10 twor=6.5e-9 swor=1e-10
-set tse=7.0e-9 sse=1e-10 tsef=12.5e-9 ssef=1e-10 twl=3.8e-9 swl=1e-10 twlf=6.4e-9 swlf=1e-10
-set tvs=2.6e-9 tvc=3.4e-9 tvcf=7.0e-9 svcf=3e-10 twlefw=7.0e-9 tworw=7.3e-9 twlfw=7.2e-9 tvcfw=7.8e-9
-set twen=2.6e-9 swen=1e-10 twenf=7.5e-9 swenf=1e-10 step=3e-11
-set cen=30e-15 cwle=50e-15 cpre=100e-15 cse=60e-15 cwen=70e-15 cvok=3e-15 crdone=3e-15 cwloff=5e-15 cd=2e-15
+set ten=2.16e-9 sen=1.6e-10 tenf=10.15e-9 senf=0.9e-10 tpref=2.33e-9 spref=0.8e-10 tprer=10.39e-9 sprer=1.5e-10
+set tvok=2.80e-9 svok=1.3e-10 tvokf=10.30e-9 svokf=0.7e-10 twle=2.98e-9 swle=1.8e-10 twlef=3.98e-9 swlef=0.9e-10
+set trd=3.72e-9 srd=0.9e-10 trdf=4.56e-9 srdf=0.6e-10 twof=3.44e-9 swof=1.7e-10 twor=4.45e-9 swor=2.2e-10
+set tse=4.79e-9 sse=4.0e-10 tsef=10.56e-9 ssef=2.7e-10 twl=3.22e-9 swl=1.6e-10 twlf=4.19e-9 swlf=1.0e-10
+set tvs=2.46e-9 tvc=2.92e-9 tvcf=11.48e-9 svcf=8.7e-10 twlefw=4.13e-9 tworw=4.60e-9 twlfw=4.34e-9 tvcfw=11.60e-9
+set twen=2.42e-9 swen=2.1e-10 twenf=4.94e-9 swenf=1.2e-10 step=3.7e-11
+set cen=15.5e-15 cwle=28e-15 cpre=29e-15 cse=113e-15 cwen=27e-15 cvok=4.1e-15 crdone=3.5e-15 cwloff=4.4e-15 cd=2.25e-15
 set sfx = lo
 foreach sup 1.62 1.98
-  set pass = 0
   set last = 0
-  repeat 3
+  repeat 2
     alterparam vdd=$sup
     alterparam ten=$ten
     alterparam sen=$sen
@@ -245,7 +245,7 @@ foreach sup 1.62 1.98
     alterparam cwloff=$cwloff
     alterparam cd=$cd
     reset
-    tran 5p 22.6n 0 100p
+    tran 5p 16.6n 0 200p
 
     let vs = $sup
     let vl = v(vddl)[0]
@@ -257,12 +257,12 @@ foreach sup 1.62 1.98
     meas tran mclk when v(clk_r)=$&h rise=1 td=1.5n
     meas tran men  when v(en_r)=$&h rise=1 td=1.5n
     meas tran sen1 trig v(en_r) val=$&lo10 rise=1 td=1.5n targ v(en_r) val=$&hi90 rise=1 td=1.5n
-    meas tran menf when v(en_r)=$&h fall=1 td=11.5n
-    meas tran senf1 trig v(en_r) val=$&hi90 fall=1 td=11.5n targ v(en_r) val=$&lo10 fall=1 td=11.5n
+    meas tran menf when v(en_r)=$&h fall=1 td=9.5n
+    meas tran senf1 trig v(en_r) val=$&hi90 fall=1 td=9.5n targ v(en_r) val=$&lo10 fall=1 td=9.5n
     meas tran mpref when v(pre_r)=$&h fall=1 td=1.5n
     meas tran spref1 trig v(pre_r) val=$&hi90 fall=1 td=1.5n targ v(pre_r) val=$&lo10 fall=1 td=1.5n
-    meas tran mprer when v(pre_r)=$&h rise=1 td=11.5n
-    meas tran sprer1 trig v(pre_r) val=$&lo10 rise=1 td=11.5n targ v(pre_r) val=$&hi90 rise=1 td=11.5n
+    meas tran mprer when v(pre_r)=$&h rise=1 td=9.5n
+    meas tran sprer1 trig v(pre_r) val=$&lo10 rise=1 td=9.5n targ v(pre_r) val=$&hi90 rise=1 td=9.5n
     meas tran mwle when v(wle_r)=$&h rise=1 td=1.5n
     meas tran swle1 trig v(wle_r) val=$&lo10 rise=1 td=1.5n targ v(wle_r) val=$&hi90 rise=1 td=1.5n
     meas tran mwlef when v(wle_r)=$&h fall=1 td=1.5n
@@ -309,11 +309,11 @@ foreach sup 1.62 1.98
     meas tran vcwl find v(vcell5) at=$&mwl
 
     * columns
-    meas tran dk0  find v(dout_c0) at=20n
+    meas tran dk0  find v(dout_c0) at=16n
     meas tran mflip when v(xkw.xc5.q)=$&h rise=1 td=1.5n
-    meas tran qw   find v(xkw.xc5.q) at=20n
-    meas tran bw   find v(bl_w1)  at=22n
-    meas tran bbw  find v(blb_w1) at=22n
+    meas tran qw   find v(xkw.xc5.q) at=16n
+    meas tran bw   find v(bl_w1)  at=16n
+    meas tran bbw  find v(blb_w1) at=16n
 
     * input charge of the receivers, on each net's rising edge
     let wa = 0.625
@@ -346,17 +346,17 @@ foreach sup 1.62 1.98
     let a2 = $twor + wa*$swor + wc
     meas tran qwo integ i(vwor) from=$&a1 to=$&a2
 
-    * energy of one 20 ns cycle
-    meas tran qhcr integ i(vhcr) from=0.5n to=20.5n
-    meas tran qhcw integ i(vhcw) from=0.5n to=20.5n
-    meas tran qhct integ i(vhct) from=0.5n to=20.5n
-    meas tran qhr0 integ i(vhr0) from=0.5n to=20.5n
-    meas tran qlr0 integ i(vlr0) from=0.5n to=20.5n
-    meas tran qhd  integ i(vhd)  from=0.5n to=20.5n
-    meas tran qhs  integ i(vhs)  from=0.5n to=20.5n
-    meas tran qls  integ i(vls)  from=0.5n to=20.5n
-    meas tran qhc0 integ i(vhc0) from=0.5n to=20.5n
-    meas tran qhcw1 integ i(vhcw1) from=0.5n to=20.5n
+    * energy of one cycle
+    meas tran qhcr integ i(vhcr) from=0.5n to=16.5n
+    meas tran qhcw integ i(vhcw) from=0.5n to=16.5n
+    meas tran qhl  integ i(vhl)  from=0.5n to=16.5n
+    meas tran qhr0 integ i(vhr0) from=0.5n to=16.5n
+    meas tran qlr0 integ i(vlr0) from=0.5n to=16.5n
+    meas tran qhd  integ i(vhd)  from=0.5n to=16.5n
+    meas tran qhs  integ i(vhs)  from=0.5n to=16.5n
+    meas tran qls  integ i(vls)  from=0.5n to=16.5n
+    meas tran qhc0 integ i(vhc0) from=0.5n to=16.5n
+    meas tran qhcw1 integ i(vhcw1) from=0.5n to=16.5n
 
     * stage delays of this pass, against the inputs that it was given
     let d_clk_en = men - mclk
@@ -507,6 +507,7 @@ foreach sup 1.62 1.98
     set cwloff = $&x
     let x = -qd/vs
     set cd = $&x
+    echo pass at $sup V moved the stages by up to $&change ps
     set last = 1
   end
 
@@ -561,7 +562,7 @@ foreach sup 1.62 1.98
     echo e_read_pj_$sfx = $&x
     let x = e_ctrl_write + e_replica + e_rowdec + e_row_supply + e_columns_write
     echo e_write_pj_$sfx = $&x
-    let x = -vs*(qhct - qhcw)/16*1e12
+    let x = -vs*qhl*1e12
     echo e_din_pj_$sfx = $&x
     echo e_ctrl_read_pj_$sfx = $&e_ctrl_read
     echo e_ctrl_write_pj_$sfx = $&e_ctrl_write

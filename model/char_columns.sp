@@ -9,10 +9,10 @@ Ninrow model characterisation: column reads at one supply
 * The wiring loads are replaced by those of the extracted array, and the
 * edges by those that char_blocks.sp gave at this supply, before a run.
 .param cbl=12.1f cpair=2.39f cnext=3.05f
-.param tpref=2.3n spref=0.1n tprer=12.4n sprer=0.1n
-.param tse=7.0n   sse=0.1n   tsef=12.5n  ssef=0.1n
+.param tpref=2.3n spref=0.1n tprer=10.4n sprer=0.1n
+.param tse=7.0n   sse=0.1n   tsef=10.5n  ssef=0.1n
 .param twl=3.8n   swl=0.1n   twlf=6.4n   swlf=0.1n
-.param tvs=2.6n   tvc=3.4n   tvcf=7.0n   svcf=0.3n
+.param tvs=2.6n   tvc=3.4n   tvcf=11.5n   svcf=0.3n
 .param step=0.03n
 .param rise_start(t,s)={t-0.625*s}
 .param rise_end(t,s)={t+0.625*s}
@@ -93,7 +93,7 @@ ebs7 nblb_s7 0 bl_s7  0 1
 * --------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 5p 20.6n 0 100p
+tran 5p 16.6n 0 200p
 let vs = v(hi)[0]
 let h = vs/2
 meas tran tsen when v(se)=$&h rise=1
@@ -114,12 +114,12 @@ meas tran tr   when v(dout_r)=$&h rise=1
 meas tran tf   when v(dout_f)=$&h fall=1
 meas tran tsr  when v(dout_sr)=$&h rise=1
 meas tran tsf  when v(dout_sf)=$&h fall=1
-meas tran d0   find v(dout_0)  at=20n
-meas tran d7   find v(dout_7)  at=20n
-meas tran ds7  find v(dout_s7) at=20n
-meas tran q0 integ i(vh0) from=0.5n to=20.5n
-meas tran qr integ i(vhr) from=0.5n to=20.5n
-meas tran qf integ i(vhf) from=0.5n to=20.5n
+meas tran d0   find v(dout_0)  at=16n
+meas tran d7   find v(dout_7)  at=16n
+meas tran ds7  find v(dout_s7) at=16n
+meas tran q0 integ i(vh0) from=0.5n to=16.5n
+meas tran qr integ i(vhr) from=0.5n to=16.5n
+meas tran qf integ i(vhf) from=0.5n to=16.5n
 
 let split0 = b0r - bb0r
 if bb0f - b0f lt split0

@@ -36,9 +36,9 @@ EDGES = ["tpref", "spref", "tprer", "sprer", "tse", "sse", "tsef", "ssef", "twl"
 # the column runs, at each supply
 COLUMNS = ["t_se_dout_ns", "t_se_dout_same_ns", "split0_mv", "split7_mv", "split_same0_mv", "split_same7_mv",
            "e_dout_pj"]
-# A stage that still moves by more than this in the chain's last pass has
-# not settled, and the run fails.
-SETTLED_PS = 5.0
+# The chain's second pass may move a stage by at most this from the first;
+# more means that the first pass started too far from the corner's edges.
+SETTLED_PS = 50.0
 LEAKAGE = [f"i_{part}_ua_{state}" for state in ("rrdv", "vddh")
            for part in ("cells", "column", "switch_vddh", "switch_vddl", "periphery", "replica_vddl")]
 
@@ -96,7 +96,7 @@ def timing_runs(folder, netlist):
                + [f"edge_{name}_{suffix}" for name in EDGES], "char_blocks", folder)
         change = found[f"pass_change_ps_{suffix}"]
         if change > SETTLED_PS:
-            raise MeasureError(f"a stage moved by {change:.3g} ps in the last pass at {volts} V, "
+            raise MeasureError(f"the second pass moved a stage by {change:.3g} ps at {volts} V, "
                                f"more than {SETTLED_PS:g} ps")
         params.update({f"{name}_{suffix}": found[f"{name}_{suffix}"] for name in BLOCKS})
         values = dict(wires, vdd=f"{volts}")

@@ -121,3 +121,14 @@ xc15 bl blb 0  vddl  0 ninrow_bitcell
 .ic v(xc0.q)=0  v(xc1.q)=0  v(xc2.q)=0  v(xc3.q)=0  v(xc4.q)=0  v(xc6.q)=0  v(xc7.q)=0
 + v(xc8.q)=0 v(xc9.q)=0 v(xc10.q)=0 v(xc11.q)=0 v(xc12.q)=0 v(xc13.q)=0 v(xc14.q)=0 v(xc15.q)=0
 .ends column_rig
+
+* One data latch, open as in the low phase of a write, into its data line
+* and the write driver's input charge
+.subckt latch_rig din q vddh
+xlatch din vddh 0 q vddh 0 ninrow_latch
+xwires 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ q 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 ninrow_wires
+cd q 0 {cd}
+.ends latch_rig
