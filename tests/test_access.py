@@ -1,58 +1,13 @@
 # ==========================================================================
 # test_access.py  Tests of the access time and split measurement
 # ==========================================================================
-import numpy
 import pattern
 import pytest
 from access import VECTORS, figures, main
-from conftest import write_wrdata
+from conftest import macro, write_wrdata
 from waves import MeasureError
 
 VDD = 1.8
-
-
-def ramp(time, start, low, high, edge=0.1e-9):
-    return low + (high - low) * numpy.clip((time - start) / edge, 0, 1)
-
-
-def macro(delays=None, split=0.2, se_at=2.0, wl_at=1.0, pre_at=10.2, wl_close=1.8, dips=None, splits=None,
-          accesses=None):
-    """Ideal waves of the read_access sequence; delays[(index, bit)] sets one data-out delay in ns,
-    splits[index] one read's split in V, and dips[index] = (time in ns after the edge, share of VDD)
-    pulls the addressed row's supply down."""
-    dips = dips or {}
-    delays = delays or {}
-    splits = splits or {}
-    accesses = accesses or pattern.read_access()
-    time = numpy.arange(0, pattern.stop_ns(accesses), 0.01) * 1e-9
-    waves = {name: numpy.zeros_like(time) for name in VECTORS}
-    waves.update({f"bl{bit}": numpy.full_like(time, 1.2) for bit in range(16)})
-    waves.update({f"blb{bit}": numpy.full_like(time, 1.2) for bit in range(16)})
-    word = 0
-    for index, access in enumerate(accesses):
-        rise = pattern.rise_ns(index) * 1e-9
-        edge = rise - 0.05e-9
-        waves["clk"] += ramp(time, edge, 0, VDD) - ramp(time, edge + 10e-9, 0, VDD)
-        waves[f"wl{access.row}"] += ramp(time, rise + wl_at * 1e-9, 0, VDD) - ramp(time, rise + wl_close * 1e-9, 0, VDD)
-        supply = f"vcell{access.row}"
-        waves[supply] += ramp(time, rise + 0.5e-9, 0, VDD) - ramp(time, rise + 5e-9, 0, VDD)
-        if index in dips:
-            at, share = dips[index]
-            waves[supply] -= ramp(time, rise + at * 1e-9, 0, (1 - share) * VDD) - ramp(time, rise + (at + 0.1) * 1e-9, 0, (1 - share) * VDD)
-        waves["pre"] += ramp(time, rise + pre_at * 1e-9, 0, VDD) - ramp(time, rise + 20e-9, 0, VDD)
-        if access.write:
-            continue
-        waves["se"] += ramp(time, rise + se_at * 1e-9, 0, VDD) - ramp(time, rise + 10e-9, 0, VDD)
-        drop = 2 * splits.get(index, split)
-        for bit in range(16):
-            low = "blb" if (access.word >> bit) & 1 else "bl"
-            waves[f"{low}{bit}"] -= ramp(time, rise + 1e-9, 0, drop, 2e-9) - ramp(time, rise + 10e-9, 0, drop, 0.1e-9)
-            delay = delays.get((index, bit), 3.0)
-            old, new = VDD * ((word >> bit) & 1), VDD * ((access.word >> bit) & 1)
-            waves[f"dout{bit}"] = numpy.where(time < rise + delay * 1e-9 - 0.05e-9, waves[f"dout{bit}"],
-                                              ramp(time, rise + delay * 1e-9 - 0.05e-9, old, new))
-        word = access.word
-    return time, waves
 
 
 # Reads of the sequence by pattern, and those whose toggled bits are timed

@@ -4,7 +4,8 @@
 # ==========================================================================
 """Figures of the read_access bench, from the waveforms that its deck writes.
 
-Each read belongs to one read pattern of pattern.READ_PATTERNS by its word.
+Each read belongs to one read pattern of pattern.READ_PATTERNS by its word,
+or to the group that a caller's grouping gives it (model_reads.py).
 t_access_<pattern>_ns is the longest delay in the pattern's reads from the
 clock's rising edge to a data-out bit crossing half supply, over every bit
 that the read toggles. split_<pattern>_mv is the smallest bit-line
@@ -39,17 +40,23 @@ VECTORS = PROBES + [f"dout{bit}" for bit in range(pattern.BITS)] + \
 # --------------------------------------------------------------------------
 # Figures
 # --------------------------------------------------------------------------
-def figures(time, waves, vdd, accesses):
+def word_pattern(access):
+    return pattern.read_pattern(access.word)
+
+
+def figures(time, waves, vdd, accesses, group_of=word_pattern, groups=tuple(pattern.READ_PATTERNS)):
     half, period = 0.5 * vdd, pattern.PERIOD_NS * 1e-9
-    delays = {name: [] for name in pattern.READ_PATTERNS}
-    splits = {name: [] for name in pattern.READ_PATTERNS}
+    delays = {name: [] for name in groups}
+    splits = {name: [] for name in groups}
     supplies, opening, previous = [], [], None
     for index, access in enumerate(accesses):
         if access.write:
             continue
-        group = pattern.read_pattern(access.word)
+        group = group_of(access)
         if group is None:
             raise MeasureError(f"read of row {access.row} in access {index}: word {access.word:#06x} is in no read pattern")
+        if group not in delays:
+            raise MeasureError(f"read of row {access.row} in access {index}: group {group} is not measured")
         nominal = pattern.rise_ns(index) * 1e-9
         edge = crossing(time, waves["clk"], half, True, nominal - 0.25 * period, nominal + 0.25 * period)
         if edge is None:
@@ -96,7 +103,7 @@ def figures(time, waves, vdd, accesses):
                     raise MeasureError(f"read of row {access.row} at {edge:g} s: precharge returned before dout{bit} settled")
                 delays[group].append(out - edge)
         previous = access.word
-    for name in pattern.READ_PATTERNS:
+    for name in groups:
         if not delays[name]:
             raise MeasureError(f"no read of the {name} pattern toggled a data-out bit")
     access_ns = {name: max(values) * 1e9 for name, values in delays.items()}

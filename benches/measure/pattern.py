@@ -12,6 +12,7 @@ expected words that the readback measurement compares against.
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Optional
 
 # --------------------------------------------------------------------------
 # Bench timing
@@ -43,6 +44,7 @@ class Access:
     write: bool
     row: int
     word: int = 0        # written word, or the word a read must return
+    code: Optional[int] = None   # tap code, or None for the deck's tapcode
 
 
 def checker_word(row, inverse=False):
@@ -79,6 +81,23 @@ def read_access():
             Access(True, 0, ONES), Access(True, WORDS - 1, ZEROS),
             Access(False, WORDS - 1, ZEROS), Access(False, 0, ONES), Access(False, WORDS - 1, ZEROS),
             Access(True, 0, ONES)]
+
+
+# Fixed tap codes of the model_reads bench
+MODEL_CODES = (0, 7)
+
+
+def model_reads():
+    # read_access's accesses, with the checker reads repeated at each fixed
+    # code. Rows 0 and 15 still alternate, so every one of them toggles every bit.
+    accesses = [Access(True, 0, CHECKER), Access(True, WORDS - 1, INVERSE),
+                Access(False, 0, CHECKER), Access(False, WORDS - 1, INVERSE), Access(False, 0, CHECKER)]
+    for code in MODEL_CODES:
+        accesses += [Access(False, WORDS - 1, INVERSE, code), Access(False, 0, CHECKER, code)]
+    accesses += [Access(True, 0, ONES), Access(True, WORDS - 1, ZEROS),
+                 Access(False, WORDS - 1, ZEROS), Access(False, 0, ONES), Access(False, WORDS - 1, ZEROS),
+                 Access(True, 0, ONES)]
+    return accesses
 
 
 def read_pattern(word):
@@ -135,7 +154,7 @@ def address_walk():
 
 SEQUENCES = {"checkerboard": checkerboard, "edge_rows": edge_rows, "read_access": read_access,
              "rw_power": rw_power, "idle_leakage": idle_leakage, "no_vddl": edge_rows,
-             "address_walk": address_walk}
+             "address_walk": address_walk, "model_reads": model_reads}
 IDLE = {"idle_leakage"}   # clock stops after the accesses and rrdv_en falls at {tstate}
 HELD = {"no_vddl"}        # rrdv_en low throughout, every row held at VDDH
 KEPT_BENCHES = {"edge_rows", "no_vddl", "address_walk"}
@@ -178,16 +197,23 @@ def reads(accesses):
 # --------------------------------------------------------------------------
 # Stimulus
 # --------------------------------------------------------------------------
+def _source(level):
+    """Source value of a level: 0 or 1, or an expression already in braces."""
+    if isinstance(level, str):
+        return level
+    return "{vdd}" if level else "0"
+
+
 def _pwl(levels):
-    """PWL points for a pin holding levels[k] (0 or 1) through cycle k."""
+    """PWL points for a pin holding levels[k] through cycle k."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             start = rise_ns(index) - 0.5 * PERIOD_NS + INPUT_DELAY_NS
             points += [(start, levels[index - 1]), (start + INPUT_EDGE_NS, levels[index])]
     if len(points) == 1:
-        return "{vdd}" if levels[0] else "0"
-    text = " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points)
+        return _source(levels[0])
+    text = " ".join(f"{time:g}n {_source(level)}" for time, level in points)
     return f"pwl({text})"
 
 
@@ -200,6 +226,17 @@ def pins(accesses):
         table[f"addr{bit}"] = [(access.row >> bit) & 1 if access else 0 for access in cycles]
     for bit in range(BITS):
         table[f"din{bit}"] = [(access.word >> bit) & 1 if access and access.write else 0 for access in cycles]
+    return table
+
+
+def taps(accesses):
+    """Level of every tap pin in each cycle, from the access's own code or else
+    from the deck's tapcode, which the idle cycle keeps too."""
+    table = {}
+    for bit in range(3):
+        kept = f"{{vdd*(floor(tapcode/{1 << bit})-2*floor(tapcode/{2 << bit}))}}"
+        table[f"tap{bit}"] = [kept if access is None or access.code is None else (access.code >> bit) & 1
+                              for access in list(accesses) + [None]]
     return table
 
 
@@ -227,10 +264,10 @@ def include(name):
               "* inputs"]
     for pin, levels in pins(accesses).items():
         lines += [f"v{pin} {pin}_src 0 {_pwl(levels)}", f"r{pin} {pin}_src {pin} {INPUT_OHM}"]
-    lines += ["", "* tap code from the deck's tapcode, and mode"]
-    for bit in range(3):
-        level = f"{{vdd*(floor(tapcode/{1 << bit})-2*floor(tapcode/{2 << bit}))}}"
-        lines += [f"vtap{bit} tap{bit}_src 0 {level}", f"rtap{bit} tap{bit}_src tap{bit} {INPUT_OHM}"]
+    fixed = any(access.code is not None for access in accesses)
+    lines += ["", "* tap code of each access, and mode" if fixed else "* tap code from the deck's tapcode, and mode"]
+    for pin, levels in taps(accesses).items():
+        lines += [f"v{pin} {pin}_src 0 {_pwl(levels)}", f"r{pin} {pin}_src {pin} {INPUT_OHM}"]
     rrdv = "pwl(0 {vdd} {tstate} {vdd} {tstate+150p} 0)" if idle else "0" if name in HELD else "{vdd}"
     lines += [f"vrrdv rrdv_src 0 {rrdv}", f"rrrdv rrdv_src rrdv_en {INPUT_OHM}"]
     lines += order_measures(accesses)
