@@ -9,8 +9,11 @@ A run whose corner sets tapcode takes that code and runs no search.
 Usage: trimmed.py BENCH [POST ...]   benches/BENCH.sp, then the POST command
        trimmed.py --model            the model bench: its figures at codes 0
                                      and 7 and at the kept code, and its read
-                                     access against the extracted macro's
-                                     checkerboard reads
+                                     access against the extracted macro's at
+                                     the kept code, at codes 0 and 7 and on
+                                     the same-word pattern
+       trimmed.py --power            rw_power with the model's power beside
+                                     it
        trimmed.py --idle             the model's idle power from the leakage
                                      runs alone, for sweeps outside CI
        trimmed.py --settled          idle power of the extracted macro from a
@@ -33,17 +36,23 @@ from waves import MeasureError  # noqa: E402
 
 SEARCH = ["rtl/ninrow_trim.sv", "model/ninrow_model.sv", "benches/trim_search.sv"]
 IDLE = ["model/ninrow_model.sv", "benches/idle_power.sv"]
+POWER = ["model/ninrow_model.sv", "benches/model_power.sv"]
 IDLE_FIGURES = ["idle_power_rrdv_uw", "idle_power_vddh_uw", "idle_power_ratio"]
-ACCESS_POST = "python3 benches/measure/access.py"
-# The model characterises the checkerboard read, so its access is compared
-# with that pattern's and not with the worst over the patterns.
-MODEL_ACCESS = "t_access_checker_ns"
+READS_POST = "python3 benches/measure/model_reads.py"
+POWER_POST = "python3 benches/measure/power.py"
+# Each model figure of the search bench against the transistor figure of
+# the model_reads deck, and the name of their error. The kept code's
+# checkerboard access is the locked row's.
+COMPARED = [("access_ns", "t_access_checker_ns", "access_error_pct"),
+            ("access_same_ns", "t_access_same_ns", "access_same_error_pct"),
+            ("access_code0_ns", "t_access_code0_ns", "access_code0_error_pct"),
+            ("access_code7_ns", "t_access_code7_ns", "access_code7_error_pct")]
 
 
 # --------------------------------------------------------------------------
 # Search on the model
 # --------------------------------------------------------------------------
-def icarus(sources, params, folder, name):
+def icarus(sources, params, folder, name, extra=()):
     """The log of an Icarus bench run on the model with the given parameters."""
     program = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
@@ -52,7 +61,7 @@ def icarus(sources, params, folder, name):
                                stdout=output, stderr=subprocess.STDOUT)
         if built.returncode != 0:
             raise MeasureError(f"iverilog failed, see {log}")
-        ran = subprocess.run(["vvp", "-n", str(program), f"+model_params={params}"], stdout=output,
+        ran = subprocess.run(["vvp", "-n", str(program), f"+model_params={params}"] + list(extra), stdout=output,
                              stderr=subprocess.STDOUT)
     if ran.returncode != 0:
         raise MeasureError(f"{name} stopped, see {log}")
@@ -64,6 +73,16 @@ def search(folder, leakage=False):
     params = folder / "model.params"
     characterise.write(characterise.characterise(folder / "characterise", leakage), params)
     return search_figures(icarus(SEARCH, params, folder, "search"))
+
+
+def model_power(folder, code):
+    """The model's power over the rw_power accesses, from the parameters
+    that the search wrote."""
+    text = icarus(POWER, folder / "model.params", folder, "model_power", [f"+tap_code={code}"])
+    found = decks.figures(text)
+    if "FATAL" in text or "model_power_uw" not in found:
+        raise MeasureError(f"the model's power bench printed no model_power_uw, see {folder / 'model_power.log'}")
+    return found
 
 
 def search_figures(text):
@@ -150,14 +169,35 @@ def trimmed_bench(bench, post, folder):
 def model_bench(folder):
     found = search(folder, leakage=True)
     code = int(found["kept_code"])
-    printed = decks.figures(transistor("read_access", code, folder, ACCESS_POST))
-    if MODEL_ACCESS not in printed:
-        raise MeasureError(f"the transistor read printed no {MODEL_ACCESS}")
-    measured = printed[MODEL_ACCESS]
+    printed = decks.figures(transistor("model_reads", code, folder, READS_POST))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"{MODEL_ACCESS} = {measured:.6g}")
-    print(f"access_error_pct = {error_pct(found['access_ns'], measured):.4g}")
+    for model, measured, error in COMPARED:
+        if model not in found:
+            raise MeasureError(f"the search bench printed no {model}")
+        if measured not in printed:
+            raise MeasureError(f"the transistor reads printed no {measured}")
+        print(f"{measured} = {printed[measured]:.6g}")
+        print(f"{error} = {error_pct(found[model], printed[measured]):.4g}")
+
+
+def power_bench(folder):
+    """rw_power at the kept code, with the model's power for the same
+    accesses and its error."""
+    found = search(folder, leakage=True)
+    code = int(found["kept_code"])
+    print(f"trim_fail = {found['trim_fail']:g}")
+    print(f"tap_code = {code}")
+    printed = decks.figures(transistor("rw_power", code, folder, POWER_POST))
+    if "power_uw" not in printed:
+        raise MeasureError("the transistor run printed no power_uw")
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    modelled = model_power(folder, code)
+    for name, value in modelled.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_power_error_pct = "
+          f"{error_pct(modelled['model_power_uw'], printed['power_uw'], 'transistor power'):.4g}")
 
 
 def model_idle(folder):
@@ -202,6 +242,8 @@ def main(argv):
         folder = Path(decks.environment("SIGNOFF_DIR"))
         if argv[1] == "--model":
             model_bench(folder)
+        elif argv[1] == "--power":
+            power_bench(folder)
         elif argv[1] == "--idle":
             idle_bench(folder)
         elif argv[1] == "--settled":

@@ -191,22 +191,42 @@ module ninrow_model (
   // ------------------------------------------------------------------------
   // The figures follow vddh once it is driven above 0 V, and the corner's
   // own vdd_v before that, so a bench may ask for them at time 0. Outside
-  // the two characterised supplies the line is extended.
+  // the two characterised supplies each law is extended.
   function automatic real supply_v();
     return vddh > 0.0 ? vddh : vdd_v;
   endfunction
 
-  function automatic real scaled(input real low, input real high);
+  function automatic real fraction();
     if (!loaded) $fatal(1, "ninrow_model: no block figures were loaded");
-    return low + (high - low) * (supply_v() - vdd_lo_v) / (vdd_hi_v - vdd_lo_v);
+    return (supply_v() - vdd_lo_v) / (vdd_hi_v - vdd_lo_v);
+  endfunction
+
+  function automatic real scaled(input real low, input real high);
+    return low + (high - low) * fraction();
+  endfunction
+
+  // A stage's speed, the inverse of its delay, is a straight line in the
+  // supply, as a drive current that rises with the overdrive gives. A
+  // straight line in the delay itself put the access at 1.8 V about 4% late.
+  function automatic real delay(input real low, input real high);
+    if (low <= 0.0 || high <= 0.0) $fatal(1, "ninrow_model: a stage delay is not positive");
+    return 1.0 / (1.0 / low + (1.0 / high - 1.0 / low) * fraction());
+  endfunction
+
+  // Energy over the square of the supply is a straight line in the supply.
+  function automatic real energy(input real low, input real high);
+    real volts;
+    volts = supply_v();
+    return (low / (vdd_lo_v * vdd_lo_v)
+            + (high / (vdd_hi_v * vdd_hi_v) - low / (vdd_lo_v * vdd_lo_v)) * fraction()) * volts * volts;
   endfunction
 
   function automatic real tap_step_ns();
-    return scaled(t_tap_step[0], t_tap_step[1]);
+    return delay(t_tap_step[0], t_tap_step[1]);
   endfunction
 
   function automatic real replica_ns(input int code);
-    return scaled(t_wle_rdone[0], t_wle_rdone[1]) + code * tap_step_ns();
+    return delay(t_wle_rdone[0], t_wle_rdone[1]) + code * tap_step_ns();
   endfunction
 
   // ------------------------------------------------------------------------
@@ -219,11 +239,11 @@ module ninrow_model (
   endfunction
 
   function automatic real access_pattern_ns(input int code, input bit same);
-    return scaled(t_clk_en[0], t_clk_en[1]) + scaled(t_en_vok[0], t_en_vok[1])
-         + scaled(t_vok_wle[0], t_vok_wle[1]) + replica_ns(code)
-         + scaled(t_rdone_wle[0], t_rdone_wle[1]) + scaled(t_wle_wloff[0], t_wle_wloff[1])
-         + scaled(t_wloff_se[0], t_wloff_se[1])
-         + (same ? scaled(t_se_dout_same[0], t_se_dout_same[1]) : scaled(t_se_dout[0], t_se_dout[1]));
+    return delay(t_clk_en[0], t_clk_en[1]) + delay(t_en_vok[0], t_en_vok[1])
+         + delay(t_vok_wle[0], t_vok_wle[1]) + replica_ns(code)
+         + delay(t_rdone_wle[0], t_rdone_wle[1]) + delay(t_wle_wloff[0], t_wle_wloff[1])
+         + delay(t_wloff_se[0], t_wloff_se[1])
+         + (same ? delay(t_se_dout_same[0], t_se_dout_same[1]) : delay(t_se_dout[0], t_se_dout[1]));
   endfunction
 
   function automatic real access_ns(input int code);
@@ -234,17 +254,17 @@ module ninrow_model (
   endfunction
 
   function automatic real word_line_open_ns(input int code);
-    return replica_ns(code) + scaled(t_rdone_wle[0], t_rdone_wle[1])
-         + scaled(t_wle_wlf[0], t_wle_wlf[1]) - scaled(t_wle_wl[0], t_wle_wl[1]);
+    return replica_ns(code) + delay(t_rdone_wle[0], t_rdone_wle[1])
+         + delay(t_wle_wlf[0], t_wle_wlf[1]) - delay(t_wle_wl[0], t_wle_wl[1]);
   endfunction
 
   function automatic real write_pulse_ns(input int code);
-    return replica_ns(code) + scaled(t_rdone_wle_write[0], t_rdone_wle_write[1])
-         + scaled(t_wle_wlf[0], t_wle_wlf[1]) - scaled(t_wle_wl[0], t_wle_wl[1]);
+    return replica_ns(code) + delay(t_rdone_wle_write[0], t_rdone_wle_write[1])
+         + delay(t_wle_wlf[0], t_wle_wlf[1]) - delay(t_wle_wl[0], t_wle_wl[1]);
   endfunction
 
   function automatic real write_margin_ns(input int code);
-    return write_pulse_ns(code) - scaled(t_flip[0], t_flip[1]);
+    return write_pulse_ns(code) - delay(t_flip[0], t_flip[1]);
   endfunction
 
   function automatic bit write_ok(input int code);
@@ -300,11 +320,11 @@ module ninrow_model (
   endfunction
 
   function automatic real read_energy_pj(input int changed);
-    return scaled(e_read_pj[0], e_read_pj[1]) + changed * scaled(e_dout_pj[0], e_dout_pj[1]);
+    return energy(e_read_pj[0], e_read_pj[1]) + changed * energy(e_dout_pj[0], e_dout_pj[1]);
   endfunction
 
   function automatic real write_energy_pj(input int changed);
-    return scaled(e_write_pj[0], e_write_pj[1]) + changed * scaled(e_din_pj[0], e_din_pj[1]);
+    return energy(e_write_pj[0], e_write_pj[1]) + changed * energy(e_din_pj[0], e_din_pj[1]);
   endfunction
 
   // An access with unknown inputs has no known energy, so it adds NaN and

@@ -14,6 +14,8 @@ PARAMS = ROOT / "tests" / "cases" / "model" / "composed.params"
 # Hand figures of composed.params
 # --------------------------------------------------------------------------
 # Every delay at 2.0 V is 0.8 of its value at 1.6 V, and vdd_v is 1.7 V.
+# The speed, 1/delay, is a line in the supply, so a delay at 1.8 V is
+# 1/1.125 and at 1.7 V 1/1.0625 of its value at 1.6 V.
 # Stages at 1.6 V and code 3: clk to en 0.2, en to vok 1.0, vok to wle 0.1,
 # replica 1.0 + 3 x 0.1, rdone to wle 0.1, wle to wloff 0.6, wloff to se 0.2,
 # se to dout 1.0 (1.5 on the same-word pattern).
@@ -111,7 +113,7 @@ def probe(benches, word, code, millivolts=None):
 # --------------------------------------------------------------------------
 # Access and supply scaling
 # --------------------------------------------------------------------------
-@pytest.mark.parametrize("millivolts, scale", [(1600, 1.0), (2000, 0.8), (1800, 0.9), (None, 0.95)])
+@pytest.mark.parametrize("millivolts, scale", [(1600, 1.0), (2000, 0.8), (1800, 1 / 1.125), (None, 1 / 1.0625)])
 def test_access_at_code_3_follows_the_supply_line(benches, millivolts, scale):
     figures = probe(benches, CHECKER, 3, millivolts)
     assert float(figures["access_checker_ns"]) == pytest.approx(ACCESS_LO * scale, abs=1e-4)
@@ -119,7 +121,7 @@ def test_access_at_code_3_follows_the_supply_line(benches, millivolts, scale):
     assert figures["read_word"] == "aaaa"
 
 
-@pytest.mark.parametrize("millivolts, scale", [(1600, 1.0), (2000, 0.8), (1800, 0.9)])
+@pytest.mark.parametrize("millivolts, scale", [(1600, 1.0), (2000, 0.8), (1800, 1 / 1.125)])
 def test_same_word_reads_take_the_slower_sense(benches, millivolts, scale):
     figures = probe(benches, SAME, 3, millivolts)
     assert float(figures["access_same_ns"]) == pytest.approx(ACCESS_SAME_LO * scale, abs=1e-4)
@@ -161,14 +163,20 @@ def test_split_is_a_line_in_the_code(benches):
 # --------------------------------------------------------------------------
 # Power over the rw_power accesses
 # --------------------------------------------------------------------------
-# At vdd_v 1.7 V, a quarter of the way from 1.6 V to 2.0 V, a read costs
-# 2.25 pJ and 0.1125 pJ for each of its 16 changing dout bits, and a write
-# 4.25 pJ and 0.05625 pJ for each of its 16 changing din bits. The window
+# Energy over the square of the supply is a line in the supply. At vdd_v
+# 1.7 V, a quarter of the way from 1.6 V to 2.0 V, a read costs 2.2352 pJ
+# and 0.11176 pJ for each of its 16 changing dout bits, and a write
+# 4.2898 pJ and 0.055881 pJ for each of its 16 changing din bits. The window
 # from 40 to 320 ns holds 7 reads and 7 writes. The idle rows at VDDL add
 # 16 x 0.7 V x 0.5 uA of cells and 1.7 V x 5 uA of periphery.
+def at_1v7(low, high):
+    return (low / 1.6 ** 2 + (high / 2.0 ** 2 - low / 1.6 ** 2) * 0.25) * 1.7 ** 2
+
+
 def test_power_of_the_rw_power_accesses(benches):
-    read = 2.25 + 16 * 0.1125
-    write = 4.25 + 16 * 0.05625
+    read = at_1v7(2, 3) + 16 * at_1v7(0.1, 0.15)
+    write = at_1v7(4, 5) + 16 * at_1v7(0.05, 0.075)
+    assert read == pytest.approx(2.2352 + 16 * 0.11176, rel=1e-4)
     idle = 16 * 0.7 * 0.5 + 1.7 * 5
     power = 7 * (read + write) / 280.0 * 1e3 + idle
     ran, figures = run(benches["power"], f"+model_params={PARAMS}")

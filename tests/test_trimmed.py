@@ -158,18 +158,58 @@ split_same_mv = 179
 """
 
 
-def test_model_access_is_compared_with_the_checkerboard(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(
-        SEARCH_LOG.replace("access_ns = 2.3763", "access_ns = 3.7582")))
-    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: ACCESS_PRINTED)
+MODEL_LOG = SEARCH_LOG.replace("access_ns = 2.3763", """access_ns = 3.7582
+access_same_ns = 4.0
+access_code0_ns = 3.0
+access_code7_ns = 4.4""")
+READS_PRINTED = """t_access_checker_ns = 3.956
+t_access_same_ns = 4.4
+t_access_code0_ns = 3.75
+t_access_code7_ns = 4.0
+"""
+
+
+def test_model_is_compared_at_each_code_and_pattern(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(MODEL_LOG))
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: READS_PRINTED)
     trimmed.model_bench(tmp_path)
     printed = decks.figures(capsys.readouterr().out)
     assert printed["t_access_checker_ns"] == pytest.approx(3.956)
     assert printed["access_error_pct"] == pytest.approx(5.0, abs=0.01)
+    assert printed["access_same_error_pct"] == pytest.approx(9.091, abs=0.01)
+    assert printed["access_code0_error_pct"] == pytest.approx(20.0, abs=0.01)
+    assert printed["access_code7_error_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["t_access_checker_ns", "t_access_same_ns", "t_access_code0_ns",
+                                  "t_access_code7_ns"])
+def test_model_bench_without_a_transistor_figure_fails(monkeypatch, tmp_path, name):
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(MODEL_LOG))
     monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post:
-                        ACCESS_PRINTED.replace("t_access_checker_ns", "t_access_other_ns"))
-    with pytest.raises(MeasureError, match="t_access_checker_ns"):
+                        READS_PRINTED.replace(name, "t_access_other_ns"))
+    with pytest.raises(MeasureError, match=name):
         trimmed.model_bench(tmp_path)
+
+
+def test_model_bench_without_a_model_figure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(
+        MODEL_LOG.replace("access_code7_ns", "access_other_ns")))
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: READS_PRINTED)
+    with pytest.raises(MeasureError, match="access_code7_ns"):
+        trimmed.model_bench(tmp_path)
+
+
+def test_power_bench_prints_the_model_beside_the_transistors(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(SEARCH_LOG))
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: "power_uw = 200\n")
+    monkeypatch.setattr(trimmed, "model_power", lambda folder, code: {"model_power_uw": 210.0})
+    trimmed.power_bench(tmp_path)
+    printed = decks.figures(capsys.readouterr().out)
+    assert printed["power_uw"] == 200 and printed["model_power_uw"] == 210
+    assert printed["model_power_error_pct"] == pytest.approx(5.0)
+    monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: "vddh_power_uw = 200\n")
+    with pytest.raises(MeasureError, match="power_uw"):
+        trimmed.power_bench(tmp_path)
 
 
 def test_settled_bench_prints_both_sides(monkeypatch, tmp_path, capsys):
