@@ -640,3 +640,52 @@ that gate had standard pfets, which are off in idle and leaked 0.43 nA at
 tt, 25 C, so the control block drew 0.58 nA in idle against 0.15 nA with
 pfet_01v8_hvt, which it now uses (note 2).
 
+
+36. Model access late between the two supplies
+==============================================
+
+The composed model first took every stage on a straight line between its
+delays at 1.62 and 1.98 V. At tt and 1.8 V its read access came to 2.885 ns
+against 2.770 ns on the extracted macro, 4.1% late, although the same block
+runs taken at 1.8 V itself summed to within 0.5% of the macro (single
+characterisation runs on the working tree, schematic blocks with the
+extracted wiring). A stage's delay falls ever more slowly as the supply
+rises, so the straight line lies above the curve between its ends. The
+model now takes each stage's speed, the inverse of its delay, on the
+straight line, as a drive current that grows with the overdrive gives, and
+energy over the square of the supply on a straight line. At ss, -40 C and
+1.8 V, which neither block run uses, the access then agreed within 0.34%
+(``model`` bench with ``--at vdd=1.8``, working tree).
+
+37. Chain passes that did not settle
+====================================
+
+The chain of control, replica and row runs first started from round
+guesses of each receiver's input charge (100 fF on ``pre`` against 29 fF
+measured, 60 fF on ``se`` against 113 fF) and ran three passes at each
+supply. The third pass still moved a stage by 29 ps at 1.62 V, because the
+input charge is only known after the first pass and the slews that it sets
+after the second. Run on to a 3 ps limit with up to five passes, the chain
+wandered between 4 and 10 ps and took 2 min 14 s at tt, more than twice
+the plan's minute. The passes now start from the typical figures at
+1.62 V, the second supply starts from the edges of the first, and two
+passes are run at each supply. The second pass moved no stage by more
+than 10 ps at tt and 32 ps at ss, and the whole characterisation took
+67 s at tt on an idle machine (single runs, working tree).
+
+38. Composed access early at the cold low-supply corners
+========================================================
+
+At ss, -40 C and 1.62 V the composed read access is 4.443 ns against
+4.620 ns on the extracted macro, 3.8% early, while tt agrees within 0.5%
+(``model`` bench, working tree). In the macro's reads sense enable reaches
+half swing 3.648 ns after the clock and data out follows 1.01 to 1.02 ns
+later. The composed chain puts sense enable 79 ps earlier, and the column
+run takes 0.875 ns from sense enable to data out. The sense-enable line is
+shared by the 16 sense amplifiers, whose compensation devices and tails
+load its upper half as they fire, and the macro's line rises 200 ps from
+10% to half and 300 ps from half to 90%. The column run drives its own
+sense enable from an ideal ramp of the same 10-90% time, which rises as
+fast in both halves. That difference is the likely cause, and it was not
+tested further. The rows' limit is 10%, which this meets with margin, and
+the plan's aim of 3% is missed at the cold low-supply corners.
