@@ -68,10 +68,12 @@ def icarus(sources, params, folder, name, extra=()):
     return log.read_text()
 
 
-def search(folder, leakage=False):
-    """The figures that the search bench prints for this corner's parameters."""
+def search(folder, leakage=False, both=False):
+    """The figures that the search bench prints for this corner's parameters,
+    characterised at both supplies for the model's own benches and at the
+    corner's supply alone for a bench that only needs the code."""
     params = folder / "model.params"
-    characterise.write(characterise.characterise(folder / "characterise", leakage), params)
+    characterise.write(characterise.characterise(folder / "characterise", leakage, both=both), params)
     return search_figures(icarus(SEARCH, params, folder, "search"))
 
 
@@ -167,7 +169,7 @@ def trimmed_bench(bench, post, folder):
 
 
 def model_bench(folder):
-    found = search(folder, leakage=True)
+    found = search(folder, leakage=True, both=True)
     code = int(found["kept_code"])
     printed = decks.figures(transistor("model_reads", code, folder, READS_POST))
     for name, value in found.items():
@@ -184,7 +186,7 @@ def model_bench(folder):
 def power_bench(folder):
     """rw_power at the kept code, with the model's power for the same
     accesses and its error."""
-    found = search(folder, leakage=True)
+    found = search(folder, leakage=True, both=True)
     code = int(found["kept_code"])
     print(f"trim_fail = {found['trim_fail']:g}")
     print(f"tap_code = {code}")

@@ -204,28 +204,35 @@ The plot below shows a write of row 15 and two reads at ss, -40 C, 1.62 V.
 4.2 Stages
 ----------
 
-The stages of a read at the trimmed code are given below (``model`` bench,
-block runs of the model's timing deck, schematic periphery with the extracted
-wiring, CI). Their sum is the model's access time.
+A read is the chain below, each stage from a run of its own block at the
+corner (``model`` bench, ``char_blocks`` and ``char_columns``, schematic
+blocks with the extracted wiring, CI). The word line opens on ``wle``, which
+waits for the replica's supply detector (``vok``), and closes when ``wle``
+falls after the replica column's ``rdone``. Sense enable waits for the
+replica word line's close detector (``wloff``). The stages at the kept code
+1 at each corner's own supply are given below, with the tap step in the
+replica stage.
 
-============  ======  ======  ======  ====  =====  =====
-Stage (ps)    clk to  en to   vsel_n  word  WL to  se to
-              en      vsel_n  to WL   line  se     dout
-============  ======  ======  ======  ====  =====  =====
-tt_025C_1v80  130     208     617     810   468    510
-ss_n40C_1v62  191     333     974     1285  753    1029
-fs_n40C_1v62  148     251     753     976   559    868
-ff_125C_1v98  130     201     571     637   382    373
-sf_125C_1v98  122     187     554     729   426    402
-============  ======  ======  ======  ====  =====  =====
+The table below gives the stages in ps and their sum in ns.
 
-The plan's budgets are 700, 500, 600, 800, 200 and 1100 ps (the last for the
-sense amplifier, latch and output buffer together). The word line waits for
-the replica's supply detector, and at ss the stage from ``vsel_n`` to the
-word line, the word line's open time and the wait for its fall before sense
-enable run over their budgets, while the whole read stays within 4.8 ns
-against 6 ns. The periphery's wire loads and the scaled-down replica added
-to these stages. They are listed in ``signoff/pending``.
+============  ====  ====  ====  ======  =====  =====  =====  ====  =====
+Corner        clk   en    vok   wle to  rdone  wle    wloff  se    Sum
+              to    to    to    rdone   to     fall   to     to    (ns)
+              en    vok   wle           wle    to     se     dout
+                                        fall   wloff
+============  ====  ====  ====  ======  =====  =====  =====  ====  =====
+tt_025C_1v80  132   486   173   589     256    370    285    492   2.784
+ss_n40C_1v62  191   765   260   969     367    572    444    875   4.443
+fs_n40C_1v62  147   589   200   708     285    432    323    695   3.378
+ff_125C_1v98  132   411   188   472     218    273    261    366   2.320
+sf_125C_1v98  123   431   158   515     231    333    263    396   2.451
+============  ====  ====  ====  ======  =====  =====  =====  ====  =====
+
+The plan's budgets are set for other cuts of the same chain (clock and
+enable 700 ps, word line open 800 ps, sense amplifier, latch and output
+buffer 1100 ps), and the control's misses of them at ss are the open item
+``crossings_control_budgets``. The whole read stays within 4.8 ns against
+6 ns.
 
 5. Power
 ========
@@ -380,11 +387,13 @@ sf_125C_1v98  0      1     1283     1283     750      930
 ``model/ninrow_model.sv`` has the macro's pins, with VDDH and VDDL as real
 inputs. Its read access is the sum of the stages from ``clk`` to ``en``,
 ``vok``, ``wle``, ``rdone``, the fall of ``wle``, ``wloff``, ``se`` and
-``dout``, each from its own block run, with the replica column's delay per
-tap step added for each step of the code. Every figure is characterised at
-two supplies (``vdd_lo_v`` and ``vdd_hi_v``) and taken on the straight line
-through both at the present ``vddh``, which also holds outside them. Before
-``vddh`` is driven above 0 V the corner's own VDDH is used.
+``dout``, each from a run of its own block, with the replica column's delay
+per tap step added for each step of the code. Every stage is characterised
+at 1.62 and 1.98 V at the corner's process and temperature. Its speed, the
+inverse of its delay, is taken on the straight line through both at the
+present ``vddh``, and energy over the square of the supply likewise (design
+failure notes, section 36). Before ``vddh`` is driven above 0 V the
+corner's own VDDH is used.
 
 A word is read on the same-word pattern when any two neighbouring bits are
 equal, and as a checkerboard otherwise. Each pattern has its own sense
@@ -396,7 +405,7 @@ for its own write delay after ``rdone``. The write stores its word when the
 word line's pulse exceeds the cell's flip time, and leaves the row unknown
 otherwise. The functions without a pattern give the worse of the two.
 
-Each access adds its energy at the present supply to a running total: a
+Each access adds its energy at the present supply to a running total. A
 read adds its base energy and a further charge for each ``dout`` bit that
 changes, and a write adds its base energy and a further charge for each
 ``din`` bit that differs from the last word written. Average power over a
@@ -404,39 +413,98 @@ window is the energy of its accesses over its length, plus the idle power
 of the rows in the state that ``rrdv_en`` sets. Idle power is the sum of
 each block's leakage in its state, at the corner's own supplies. While
 ``rrdv_en`` is high and VDDL is below 0.63 V, every idle row is unknown.
-``benches/model_power.sv`` runs the accesses of ``rw_power`` on the model
-at the corner's supply and averages over the same cycles as the transistor
-bench.
+The model does not count the energy of a changed address or of the tap
+units that the code switches in.
 
-The parameters come from three decks that ``model/characterise.py`` runs at
-the corner through the sign-off command's header and netlist: the access of
-one row with all 16 columns (``char_timing``, with the extracted bit-line,
-coupling, word-line and row-supply wiring), the replica at codes 0 and 7
-(``char_taps``) and the idle blocks (``char_leakage``). The offset sigma
-comes from the input pair's size by the kit's coefficient of 5.456 mV um,
-which gives 6.10 mV. The sense amplifier's own mismatch run gives
-6.43 mV at ss and 7.79 mV at ff (``sa_offset``, 50 samples, CI), so
-the model's required input is low at ff, where the split still exceeds it
-many times over. The model's timing deck carries the periphery's wire
-loads, as the macro does.
+8.1 Block runs
+--------------
 
-The table below compares the model's read access with the extracted macro's
-checkerboard access at the kept code (``model`` bench, CI). The model
-characterises the checkerboard, so the same-word reads are not compared.
+``model/characterise.py`` runs three decks at the corner through the
+sign-off command's header and netlist. ``char_blocks`` holds each block
+with the loads of its receivers (``model/rigs.sp``): the control in a read
+and in a write, one data latch, the replica at codes 0 and 7, the row
+decoder at address 5 into row 5 with the extracted word-line and cell-supply
+wiring, its row switch and 16 cells, and one column in a read and one in a
+write with the extracted bit-line wiring and 16 cells. Every input that
+another block drives is a ramp placed where the driving block's run put
+that edge, with its 10-90% time, and every output carries its wire load and
+the input charge that its receivers drew. Two passes are run at each supply,
+and the second uses the first's edges and loads. ``char_columns`` then runs
+seven columns at each supply on the final edges: the checkerboard and
+same-word reads with the output rising and falling, and both patterns at
+code 7. On the same-word pattern each line's far neighbour follows this
+column's other line, and on the checkerboard it follows the line itself.
+``char_leakage`` gives the idle blocks. The offset sigma comes from the
+input pair's size by the kit's coefficient of 5.456 mV um, which gives
+6.10 mV. The sense amplifier's own mismatch run gives 6.43 mV at ss and
+7.79 mV at ff (``sa_offset``, 50 samples, CI), so the model's required
+input is low at ff, where the split still exceeds it many times over.
 
-============  ==========  ==========  =========
-Corner        Model (ns)  Macro (ns)  Error (%)
-============  ==========  ==========  =========
-tt_025C_1v80  2.774       2.770       0.14
-ss_n40C_1v62  4.624       4.620       0.08
-fs_n40C_1v62  3.592       3.598       0.16
-ff_125C_1v98  2.316       2.312       0.17
-sf_125C_1v98  2.446       2.434       0.48
-============  ==========  ==========  =========
+The stages that the model adds up are in section 4.2.
 
-The limit is 10%. The characterisation took 41 to 72 s a corner in CI
-(from the first deck written to the last log, beside seven other runs),
-against the plan's one minute, which fs exceeds.
+8.2 Agreement
+-------------
+
+One transistor run of the extracted macro (``model_reads``) reads rows 0
+and 15 at the kept code on both patterns and at codes 0 and 7 on the
+checkerboard, and the model bench compares each with the model. At ss,
+-40 C the bench also runs at 1.8 V, which neither block run uses.
+
+The table below gives the model's read access at the kept code against the
+extracted macro's checkerboard reads, and the model's errors on the same-word
+pattern and at codes 0 and 7 (``model`` bench, CI of COMMIT).
+
+============  ======  ======  =====  =====  =====  =====
+Corner        Model   Macro   Error  Same   Code   Code
+              (ns)    (ns)    (%)    word   0      7
+============  ======  ======  =====  =====  =====  =====
+tt_025C_1v80  2.784   2.770   0.49   0.70   0.03   1.31
+ss_n40C_1v62  4.443   4.620   3.82   3.21   3.97   2.79
+fs_n40C_1v62  3.378   3.598   6.12   5.69   6.08   3.93
+ff_125C_1v98  2.320   2.312   0.36   0.63   0.67   1.05
+sf_125C_1v98  2.451   2.434   0.71   0.72   0.74   1.29
+ss, 1.8 V     3.343   3.332   0.34   0.08   0.02   0.73
+============  ======  ======  =====  =====  =====  =====
+
+The limits are 10%, and 5% at 1.8 V. The cold low-supply corners are the
+furthest, with the composed access early by 3.8% at ss and 6.1% at fs
+(design failure notes, section 38). At 1.8 V, where the model takes each
+stage between its two characterised supplies, it agrees within 0.8%.
+
+For the ``rw_power`` accesses at tt the model gives 224.4 uW against
+228.7 uW on the extracted macro, 1.86% apart (``rw_power``, CI of
+COMMIT; the limit is 10%). The table below splits the model's energy of a
+write and read pair with every data bit changing by block, beside the
+energy bench's figures for the same pair (``energy``, working tree).
+
+=====================  ===========  ===========
+Block                  Model (pJ)   Bench (pJ)
+=====================  ===========  ===========
+16 columns             3.616        3.908
+control                3.397        2.923
+replica                0.929        1.011
+row decoder            0.849        0.952
+row supplies and VDDL  0.187        0.353
+total                  8.978        9.147
+=====================  ===========  ===========
+
+The model's total is within 2% of the bench's, and its split differs by
+block. Each block run loads its outputs with the full input charge of its
+receivers, so the control carries charge that the macro's receivers partly
+draw from their own supplies, which is the likely reason for the control's
+larger and the columns' smaller share. The model leaves out the energy of a
+changed address and of the switched-in tap units, which were not measured
+apart.
+
+A planted fault draws the replica bit line's precharge pfet 4.5 um long
+instead of 0.15 um. The macro's back-to-back reads then most likely start
+with the replica bit line below VDDH, while the model's replica run starts
+from a settled line, and at ss, -40 C and 1.8 V the model's read is 6.7%
+later than the macro's, so ``model_supply_agreement`` fails (``signoff run``, faults,
+CI). Faults that a block run holds move the model with the macro: a weak
+supply-detector nfet, a sense-enable driver four times too narrow and a
+minimum-width pfet on one predecoder line left the agreement at that point
+within 1.8% (design failure notes, section 39).
 
 9. Blocks
 =========

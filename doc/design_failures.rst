@@ -677,8 +677,9 @@ than 10 ps at tt and 32 ps at ss, and the whole characterisation took
 ========================================================
 
 At ss, -40 C and 1.62 V the composed read access is 4.443 ns against
-4.620 ns on the extracted macro, 3.8% early, while tt agrees within 0.5%
-(``model`` bench, working tree). In the macro's reads sense enable reaches
+4.620 ns on the extracted macro, 3.8% early, and at fs 6.1% early, while
+tt, ff and sf agree within 0.8% (``model`` bench, clean-clone CI run of
+3f4ec95, which these circuits and decks match). In the macro's reads sense enable reaches
 half swing 3.648 ns after the clock and data out follows 1.01 to 1.02 ns
 later. The composed chain puts sense enable 79 ps earlier, and the column
 run takes 0.875 ns from sense enable to data out. The sense-enable line is
@@ -689,3 +690,24 @@ sense enable from an ideal ramp of the same 10-90% time, which rises as
 fast in both halves. That difference is the likely cause, and it was not
 tested further. The rows' limit is 10%, which this meets with margin, and
 the plan's aim of 3% is missed at the cold low-supply corners.
+
+39. Planted faults that the model followed
+==========================================
+
+A fault for the model's rows was sought at ss, -40 C and 1.8 V, the one
+point of the supply row, so that its rerun stays short (``model`` bench,
+working tree, one run each). The supply detector's nfet at 0.42/1.0
+instead of 0.84/0.15 left the agreement at 0.44%, the sense-enable driver's
+pfet at 1.5 um instead of 6.0 um at 1.79%, and the pfet of the ``pla3``
+predecoder driver at 0.42 um instead of 4.0 um at 0.02%. Each block run
+holds the faulty device, so the model follows it, and only the shared
+sense-enable line (note 38) opened a gap. Narrower sense-enable drivers
+(1.0, 0.8, 0.7 and 0.6 um) made the chain's second pass move a stage by
+more than 50 ps, or left sense enable below 90% of VDDH at 1.62 V, so the
+bench stopped without a figure, which the faults check does not count as a
+catch. A gap that the block runs cannot see by design is the state that one
+access leaves for the next. With the replica bit line's precharge pfet at
+1.0, 2.0, 3.0 and 4.5 um long the agreement at the kept code was 0.44%,
+0.28%, 2.96% and 6.67%, the macro being the faster, most likely because
+its replica bit line no longer returns fully between accesses while each
+replica run starts settled (the line itself was not probed). The 4.5 um pfet is planted (``replica_precharge_long``).

@@ -242,11 +242,18 @@ severity, the fix or the reason for none, and the test or run that covers it.
        transistor run of the whole periphery, so it compares two runs of the
        same netlist.
      - medium
-     - Each stage is to be characterised in a run of its own block and
-       composed in the model. This belongs to later work on the model.
-     - Not built. The model bench compares the model with the extracted
-       macro at the kept code on the checkerboard (``model``), and the
-       composed model stands in ``signoff/pending``.
+     - Each stage is characterised in a run of its own block at 1.62 and
+       1.98 V, driven by ramps placed and shaped as the driving block's run
+       gave them and loaded by the receivers' input charge, and the model
+       adds them up, with each stage's speed taken on a straight line in the
+       supply (``char_blocks``, ``char_columns``).
+     - Project rows ``model_code0_agreement``, ``model_code7_agreement`` and
+       ``model_same_agreement`` at all five corners and
+       ``model_supply_agreement`` at ss, -40 C and 1.8 V (at most 10% and
+       5%) beside the locked row, from one transistor run
+       (``model_reads``), and ``model_power_agreement`` against
+       ``rw_power`` at tt: @@DR24@@ The planted fault
+       ``replica_precharge_long`` fails the supply row (CI).
    * - DR25
      - The periphery carries no wire load, although its nets run 42 to 60 um
        along the array.

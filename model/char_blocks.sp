@@ -1,4 +1,4 @@
-Ninrow model characterisation: stage runs of each block at two supplies
+Ninrow model characterisation: stage runs of each block at one or two supplies
 * ==========================================================================
 * char_blocks.sp  Stage delays, slews and energy of each block
 * ==========================================================================
@@ -6,6 +6,9 @@ Ninrow model characterisation: stage runs of each block at two supplies
 .param vdd=1.8 vddl=0.7
 
 * The wiring loads are replaced by those of the extracted array before a run.
+* The stages are taken at the first supply, then at the second when there
+* are two.
+.param supply_lo=1.62 supply_hi=1.98 supplies=2
 .param cbl=12.1f cpair=2.39f cnext=3.05f cwl=14.8f cvcell=25.0f
 
 * --------------------------------------------------------------------------
@@ -47,6 +50,9 @@ vlo   lo   0 0
 vvddl vddl 0 {vddl}
 vhalf half 0 {vdd/2}
 vbl   vbl  0 {vdd-0.3}
+vsuplo suplo 0 {supply_lo}
+vsuphi suphi 0 {supply_hi}
+vsupn  supn  0 {supplies}
 vclk  clk_src 0 pwl(0 0 1.95n 0 2.05n {vdd} 9.95n {vdd} 10.05n 0 15.95n 0 16.05n {vdd})
 vdin  din_src 0 pwl(0 0 0.9n 0 1.05n {vdd})
 
@@ -185,8 +191,14 @@ set tse=4.79e-9 sse=4.0e-10 tsef=10.56e-9 ssef=2.7e-10 twl=3.22e-9 swl=1.6e-10 t
 set tvs=2.46e-9 tvc=2.92e-9 tvcf=11.48e-9 svcf=8.7e-10 twlefw=4.13e-9 tworw=4.60e-9 twlfw=4.34e-9 tvcfw=11.60e-9
 set twen=2.42e-9 swen=2.1e-10 twenf=4.94e-9 swenf=1.2e-10 step=3.7e-11
 set cen=15.5e-15 cwle=28e-15 cpre=29e-15 cse=113e-15 cwen=27e-15 cvok=4.1e-15 crdone=3.5e-15 cwloff=4.4e-15 cd=2.25e-15
+let supply = @vsuplo[dc]
+set sup = $&supply
+let supply = @vsuphi[dc]
+set suphi = $&supply
+let supply = @vsupn[dc]
+set supplies = $&supply
 set sfx = lo
-foreach sup 1.62 1.98
+repeat $supplies
   set last = 0
   repeat 2
     alterparam vdd=$sup
@@ -595,6 +607,7 @@ foreach sup 1.62 1.98
     echo block runs incomplete at $sup V
   end
   set sfx = hi
+  set sup = $suphi
 end
 .endc
 .end

@@ -84,13 +84,16 @@ def expect(found, names, run, folder):
         raise MeasureError(f"{run} printed no {', '.join(missing)}; see {folder / (run + '.log')}")
 
 
-def timing_runs(folder, netlist):
-    """Stage figures at both supplies: the chain of control, replica and row
-    runs, then the column runs on the edges that the chain gave."""
+def timing_runs(folder, netlist, supplies):
+    """Stage figures at the given supplies: the chain of control, replica and
+    row runs, then the column runs on the edges that the chain gave."""
     wires = wiring(netlist)
-    found = decks.run(ROOT / "model" / "char_blocks.sp", folder, wires, "char_blocks")
+    volts = list(supplies.values())
+    found = decks.run(ROOT / "model" / "char_blocks.sp", folder,
+                      dict(wires, supply_lo=f"{volts[0]}", supply_hi=f"{volts[-1]}", supplies=f"{len(volts)}"),
+                      "char_blocks")
     params = {"sigma_offset_mv": pair_sigma_mv(netlist)}
-    for suffix, volts in SUPPLIES.items():
+    for suffix, volts in supplies.items():
         params[f"vdd_{suffix}_v"] = volts
         expect(found, [f"{name}_{suffix}" for name in BLOCKS + ["pass_change_ps"]]
                + [f"edge_{name}_{suffix}" for name in EDGES], "char_blocks", folder)
@@ -108,13 +111,20 @@ def timing_runs(folder, netlist):
     return params
 
 
-def characterise(folder, leakage=True, timing=True):
+def characterise(folder, leakage=True, timing=True, both=True):
     """The parameters of this corner; the trim search alone needs no leakage,
-    and the idle power no timing."""
+    and the idle power no timing. A bench that only needs the search's code
+    characterises the stages at the corner's own supply alone, and the file
+    then holds the same figures for both supplies."""
     netlist = Path(decks.environment("SIGNOFF_NETLIST")).read_text()
     params = {"vdd_v": supply("SIGNOFF_VDD"), "vddl_v": supply("SIGNOFF_VDDL")}
-    if timing:
-        params.update(timing_runs(folder, netlist))
+    if timing and both:
+        params.update(timing_runs(folder, netlist, SUPPLIES))
+    elif timing:
+        own = timing_runs(folder, netlist, {"lo": params["vdd_v"]})
+        params.update(own)
+        params.update({name[:-3] + "_hi": value for name, value in own.items() if name.endswith("_lo")})
+        params["vdd_hi_v"] = params["vdd_v"]
     if leakage:
         found = decks.run(ROOT / "model" / "char_leakage.sp", folder, {}, "char_leakage")
         expect(found, LEAKAGE, "char_leakage", folder)

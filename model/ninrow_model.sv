@@ -133,8 +133,8 @@ module ninrow_model (
       vdd_lo_v        = value_of(path, "vdd_lo_v");
       vdd_hi_v        = value_of(path, "vdd_hi_v");
       sigma_offset_mv = value_of(path, "sigma_offset_mv");
-      if (vdd_hi_v <= vdd_lo_v)
-        $fatal(1, "ninrow_model: %s: vdd_hi_v %g is not above vdd_lo_v %g", path, vdd_hi_v, vdd_lo_v);
+      if (vdd_hi_v < vdd_lo_v)
+        $fatal(1, "ninrow_model: %s: vdd_hi_v %g is below vdd_lo_v %g", path, vdd_hi_v, vdd_lo_v);
       for (int side = 0; side < 2; side++) begin
         string suffix;
         suffix = (side == 1) ? "_hi" : "_lo";
@@ -196,8 +196,11 @@ module ninrow_model (
     return vddh > 0.0 ? vddh : vdd_v;
   endfunction
 
+  // A file characterised at one supply only holds the same figures twice
+  // and serves that supply alone.
   function automatic real fraction();
     if (!loaded) $fatal(1, "ninrow_model: no block figures were loaded");
+    if (vdd_hi_v == vdd_lo_v) return 0.0;
     return (supply_v() - vdd_lo_v) / (vdd_hi_v - vdd_lo_v);
   endfunction
 

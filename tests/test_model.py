@@ -214,3 +214,17 @@ def test_a_file_missing_one_name_fails(benches, tmp_path, name):
 ], ids=["idle_power", "trim_search", "tb_trim"])
 def test_benches_compile(tmp_path, sources):
     compile_bench(tmp_path, "bench", [ROOT / source for source in sources])
+
+
+def test_a_file_of_one_supply_serves_it_alone(benches, tmp_path):
+    figures = {line.split()[0]: line.split()[1] for line in PARAMS.read_text().splitlines()}
+    for name in list(figures):
+        if name.endswith("_hi"):
+            figures[name] = figures[name[:-3] + "_lo"]
+    figures["vdd_hi_v"] = figures["vdd_lo_v"]
+    params = tmp_path / "one.params"
+    params.write_text("".join(f"{name} {value}\n" for name, value in figures.items()))
+    ran, found = run(benches["probe"], f"+model_params={params}", f"+word={CHECKER:04x}", "+code=3",
+                     "+vddh_mv=1800")
+    assert ran.returncode == 0 and "FATAL" not in ran.stdout, ran.stdout + ran.stderr
+    assert float(found["access_checker_ns"]) == pytest.approx(ACCESS_LO, abs=1e-4)

@@ -170,7 +170,7 @@ t_access_code7_ns = 4.0
 
 
 def test_model_is_compared_at_each_code_and_pattern(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(MODEL_LOG))
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False, both=False: trimmed.search_figures(MODEL_LOG))
     monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: READS_PRINTED)
     trimmed.model_bench(tmp_path)
     printed = decks.figures(capsys.readouterr().out)
@@ -184,7 +184,7 @@ def test_model_is_compared_at_each_code_and_pattern(monkeypatch, tmp_path, capsy
 @pytest.mark.parametrize("name", ["t_access_checker_ns", "t_access_same_ns", "t_access_code0_ns",
                                   "t_access_code7_ns"])
 def test_model_bench_without_a_transistor_figure_fails(monkeypatch, tmp_path, name):
-    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(MODEL_LOG))
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False, both=False: trimmed.search_figures(MODEL_LOG))
     monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post:
                         READS_PRINTED.replace(name, "t_access_other_ns"))
     with pytest.raises(MeasureError, match=name):
@@ -192,7 +192,7 @@ def test_model_bench_without_a_transistor_figure_fails(monkeypatch, tmp_path, na
 
 
 def test_model_bench_without_a_model_figure_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False, both=False: trimmed.search_figures(
         MODEL_LOG.replace("access_code7_ns", "access_other_ns")))
     monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: READS_PRINTED)
     with pytest.raises(MeasureError, match="access_code7_ns"):
@@ -200,7 +200,7 @@ def test_model_bench_without_a_model_figure_fails(monkeypatch, tmp_path):
 
 
 def test_power_bench_prints_the_model_beside_the_transistors(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False: trimmed.search_figures(SEARCH_LOG))
+    monkeypatch.setattr(trimmed, "search", lambda folder, leakage=False, both=False: trimmed.search_figures(SEARCH_LOG))
     monkeypatch.setattr(trimmed, "transistor", lambda bench, code, folder, post: "power_uw = 200\n")
     monkeypatch.setattr(trimmed, "model_power", lambda folder, code: {"model_power_uw": 210.0})
     trimmed.power_bench(tmp_path)
@@ -232,3 +232,24 @@ def test_model_idle_without_figures_fails(monkeypatch, tmp_path):
                         "idle_power_rrdv_uw = 0.00144\nidle_power_ratio = 5.9\n")
     with pytest.raises(MeasureError, match="idle_power_vddh_uw"):
         trimmed.model_idle(tmp_path)
+
+
+def test_one_supply_fills_both_sides(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_VDDL", "0.7")
+    asked = []
+
+    def runs(folder, text, supplies):
+        asked.append(dict(supplies))
+        return {"vdd_lo_v": 1.62, "t_clk_en_ns_lo": 0.19, "e_read_pj_lo": 3.1, "sigma_offset_mv": 6.0}
+
+    monkeypatch.setattr(characterise, "timing_runs", runs)
+    params = characterise.characterise(tmp_path, leakage=False, both=False)
+    assert asked == [{"lo": 1.62}]
+    assert params["vdd_lo_v"] == params["vdd_hi_v"] == 1.62
+    assert params["t_clk_en_ns_hi"] == 0.19 and params["e_read_pj_hi"] == 3.1
+    characterise.characterise(tmp_path, leakage=False, both=True)
+    assert asked[-1] == characterise.SUPPLIES

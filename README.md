@@ -16,8 +16,9 @@ drawn by one klayout.db script, signed off for DRC and LVS in its own
 configuration, and extracted, and every macro bench simulates the extracted
 array with the rest of the macro as schematic. The trim search `ninrow_trim`
 is synthesisable SystemVerilog, placed and routed by the stock OpenROAD flow
-on sky130hd. The timed real-number model `ninrow_model` takes its parameters
-from block runs at each corner, and every bench that reads or writes the
+on sky130hd. The timed real-number model `ninrow_model` adds up stages taken
+from runs of each block at 1.62 and 1.98 V at the corner, and every bench
+that reads or writes the
 array applies the tap code that the search keeps on the model at the same
 corner.
 
@@ -81,7 +82,7 @@ taken from its run folder's files.
 | Bit-line split at tap code 0, project (`read_access`) | 784.3 mV ss, 757.6 mV fs | at least 100 mV | ss and fs cold | extracted | 3.7 and 3.9 min |
 | Read row supply while its word line is open, project (`read_access`) | 93.2% (sf) to 96.5% (fs) | at least 90% | all five | extracted | (same runs) |
 | Read row supply at the word line's rise, project (`read_access`) | 99.9% to 100.9%; 100.5% (ss) and 100.6% (fs) at code 0 | at least 95% | all five, and ss and fs at code 0 | extracted | (same runs) |
-| Model read access against the extracted macro's checkerboard access (`model`) | at most 0.48% (sf); 0.08% to 0.17% elsewhere | at most 10% | all five | model and extracted | 4.3 to 5.0 min |
+@@MODELROWS@@
 | Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.0 min |
 | Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.3 min |
 | Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.2 min |
@@ -108,10 +109,12 @@ passes DRC in KLayout and Magic and LVS, meets its row and catches its
 planted layout fault, and ends in SIGNOFF PASS. The macro's configuration
 ends in SIGNOFF OPEN: the access-power row is missed after its recorded
 attempts and stands in `signoff/pending`.
-All four planted faults of the macro's configuration are caught: the cell
+All five planted faults of the macro's configuration are caught: the cell
 sizes swapped (read noise margin), two predecoder lines swapped (decoder),
-one tap unit left out of tap 1 (replica tap steps), and the trim search
-keeping the first passing code without its extra step (logic bench). The
+one tap unit left out of tap 1 (replica tap steps), the trim search
+keeping the first passing code without its extra step (logic bench), and
+the replica bit line's precharge pfet drawn 4.5 um long (the model's
+agreement at 1.8 V). The
 layout fault (one row's pull-up source strap left out) fails LVS in the
 array's configuration.
 
