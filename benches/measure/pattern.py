@@ -88,12 +88,13 @@ MODEL_CODES = (0, 7)
 
 
 def model_reads():
-    # read_access's accesses, with the checker reads repeated at each fixed
-    # code. Rows 0 and 15 still alternate, so every one of them toggles every bit.
+    # One timed checkerboard read at the kept code and at each fixed code,
+    # each flipping every bit of the word before it, then the same-word reads
+    # of read_access. The closing write keeps ce high, so the precharge
+    # returns after the last read.
     accesses = [Access(True, 0, CHECKER), Access(True, WORDS - 1, INVERSE),
-                Access(False, 0, CHECKER), Access(False, WORDS - 1, INVERSE), Access(False, 0, CHECKER)]
-    for code in MODEL_CODES:
-        accesses += [Access(False, WORDS - 1, INVERSE, code), Access(False, 0, CHECKER, code)]
+                Access(False, 0, CHECKER), Access(False, WORDS - 1, INVERSE),
+                Access(False, 0, CHECKER, MODEL_CODES[0]), Access(False, WORDS - 1, INVERSE, MODEL_CODES[1])]
     accesses += [Access(True, 0, ONES), Access(True, WORDS - 1, ZEROS),
                  Access(False, WORDS - 1, ZEROS), Access(False, 0, ONES), Access(False, WORDS - 1, ZEROS),
                  Access(True, 0, ONES)]
