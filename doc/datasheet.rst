@@ -62,7 +62,7 @@ from the model, the schematic or the extracted array. In the extracted runs
 the array with its row switches is the extracted layout and the rest of the
 macro is schematic, with the replica's wiring set from the extraction.
 Figures marked "CI" are from the clean-clone ``.ci/run`` of commit
-f4e0542 (one ``signoff run signoff/ninrow.toml``). Figures marked "working
+2d02f2e (one ``signoff run signoff/ninrow.toml``). Figures marked "working
 tree" are from single runs of the same circuits outside CI.
 
 2. Pins
@@ -356,9 +356,9 @@ is 298.0 mV at -40 C and 274.9 mV at 125 C.
 
 The search runs on the model at each corner. The table below gives the first
 passing code, the kept code, and the split and write margin at codes 0 and 7
-(``model`` bench, block runs with the extracted wiring, CI). A read passes
+(``model`` bench, block runs with the extracted wiring, CI, checkerboard split). A read passes
 when the split exceeds six times the sense amplifier's offset sigma plus the
-precharge imbalance that a write leaves (39.2 to 40.7 mV).
+precharge imbalance that a write leaves (36.6 to 36.9 mV).
 
 Every code passes at every corner, so the search keeps code 1. With 16
 rows a bit line of about 24 fF is discharged by a cell's read current of
@@ -374,11 +374,11 @@ table gives at codes 0 and 7.
 Corner        First  Kept  Split 0  Split 7  Write 0  Write 7
                            (mV)     (mV)     (ps)     (ps)
 ============  =====  ====  =======  =======  =======  =======
-tt_025C_1v80  0      1     1048     1048     801      1016
-ss_n40C_1v62  0      1     819      819      1247     1670
-fs_n40C_1v62  0      1     801      801      944      1213
-ff_125C_1v98  0      1     1278     1278     625      770
-sf_125C_1v98  0      1     1283     1283     750      930
+tt_025C_1v80  0      1     1250     1253     839      1063
+ss_n40C_1v62  0      1     970      974      1276     1700
+fs_n40C_1v62  0      1     968      973      964      1238
+ff_125C_1v98  0      1     1394     1376     642      789
+sf_125C_1v98  0      1     1347     1349     759      944
 ============  =====  ====  =======  =======  =======  =======
 
 8. Model
@@ -434,7 +434,10 @@ seven columns at each supply on the final edges: the checkerboard and
 same-word reads with the output rising and falling, and both patterns at
 code 7. On the same-word pattern each line's far neighbour follows this
 column's other line, and on the checkerboard it follows the line itself.
-``char_leakage`` gives the idle blocks. The offset sigma comes from the
+``char_leakage`` gives the idle blocks. With both supplies the three decks took 89 to 129 s a
+corner in CI (first deck written to last log, beside seven other runs),
+against the plan's minute, and a bench that only needs the search's code
+characterises at its own supply in 42 to 50 s. The offset sigma comes from the
 input pair's size by the kit's coefficient of 5.456 mV um, which gives
 6.10 mV. The sense amplifier's own mismatch run gives 6.43 mV at ss and
 7.79 mV at ff (``sa_offset``, 50 samples, CI), so the model's required
@@ -452,28 +455,28 @@ checkerboard, and the model bench compares each with the model. At ss,
 
 The table below gives the model's read access at the kept code against the
 extracted macro's checkerboard reads, and the model's errors on the same-word
-pattern and at codes 0 and 7 (``model`` bench, CI of COMMIT).
+pattern and at codes 0 and 7 (``model`` bench, CI of 2d02f2e).
 
 ============  ======  ======  =====  =====  =====  =====
 Corner        Model   Macro   Error  Same   Code   Code
               (ns)    (ns)    (%)    word   0      7
 ============  ======  ======  =====  =====  =====  =====
-tt_025C_1v80  2.784   2.770   0.49   0.70   0.03   1.31
-ss_n40C_1v62  4.443   4.620   3.82   3.21   3.97   2.79
-fs_n40C_1v62  3.378   3.598   6.12   5.69   6.08   3.93
-ff_125C_1v98  2.320   2.312   0.36   0.63   0.67   1.05
-sf_125C_1v98  2.451   2.434   0.71   0.72   0.74   1.29
-ss, 1.8 V     3.343   3.332   0.34   0.08   0.02   0.73
+tt_025C_1v80  2.784   2.765   0.68   0.66   0.98   2.15
+ss_n40C_1v62  4.443   4.620   3.82   3.23   3.76   2.98
+fs_n40C_1v62  3.378   3.594   6.02   5.72   5.02   3.82
+ff_125C_1v98  2.320   2.312   0.36   0.85   1.02   1.55
+sf_125C_1v98  2.451   2.432   0.79   0.64   0.74   1.18
+ss, 1.8 V     3.343   3.332   0.34   0.05   0.05   0.20
 ============  ======  ======  =====  =====  =====  =====
 
 The limits are 10%, and 5% at 1.8 V. The cold low-supply corners are the
-furthest, with the composed access early by 3.8% at ss and 6.1% at fs
+furthest, with the composed access early by 3.8% at ss and 6.0% at fs
 (design failure notes, section 38). At 1.8 V, where the model takes each
-stage between its two characterised supplies, it agrees within 0.8%.
+stage between its two characterised supplies, it agrees within 0.4%.
 
 For the ``rw_power`` accesses at tt the model gives 224.4 uW against
 228.7 uW on the extracted macro, 1.86% apart (``rw_power``, CI of
-COMMIT; the limit is 10%). The table below splits the model's energy of a
+2d02f2e; the limit is 10%). The table below splits the model's energy of a
 write and read pair with every data bit changing by block, beside the
 energy bench's figures for the same pair (``energy``, working tree).
 

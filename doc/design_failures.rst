@@ -677,10 +677,10 @@ than 10 ps at tt and 32 ps at ss, and the whole characterisation took
 ========================================================
 
 At ss, -40 C and 1.62 V the composed read access is 4.443 ns against
-4.620 ns on the extracted macro, 3.8% early, and at fs 6.1% early, while
+4.620 ns on the extracted macro, 3.8% early, and at fs 6.0% early, while
 tt, ff and sf agree within 0.8% (``model`` bench, clean-clone CI run of
-3f4ec95, which these circuits and decks match). In the macro's reads sense enable reaches
-half swing 3.648 ns after the clock and data out follows 1.01 to 1.02 ns
+2d02f2e). In the macro's reads at ss (one run, working tree) sense enable
+reaches half swing 3.648 ns after the clock and data out follows 1.01 to 1.02 ns
 later. The composed chain puts sense enable 79 ps earlier, and the column
 run takes 0.875 ns from sense enable to data out. The sense-enable line is
 shared by the 16 sense amplifiers, whose compensation devices and tails

@@ -139,10 +139,11 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - Explicit maximum step, back-to-back accesses, only needed nodes
        saved, KLU.
      - CPU time of every deck at typical is in the README's results table.
-       The characterisation in the ``model`` bench (timing, replica and
-       leakage decks) took 41 to 72 s a corner in CI, against the one
-       minute planned. The clean-clone ``.ci/run`` of commit f4e0542 took
-       24.6 minutes of wall time on eight cores and 150 minutes of CPU
+       The characterisation in the ``model`` bench (block chain at both
+       supplies, column and leakage decks) took 89 to 129 s a corner in
+       CI, against the one minute planned, and 42 to 50 s at one supply
+       for a bench that only needs the search's code. The clean-clone ``.ci/run`` of commit 2d02f2e took
+       34.6 minutes of wall time on eight cores and 189 minutes of CPU
        time.
    * - DR13
      - The footer sits at threshold when cold.
@@ -252,7 +253,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
        ``model_supply_agreement`` at ss, -40 C and 1.8 V (at most 10% and
        5%) beside the locked row, from one transistor run
        (``model_reads``), and ``model_power_agreement`` against
-       ``rw_power`` at tt: @@DR24@@ The planted fault
+       ``rw_power`` at tt: at most 6.02% (fs) at the kept
+       code, 5.72% on the same word, 5.02% and 3.82% at codes 0 and 7,
+       0.34% at 1.8 V and 1.86% in power. The planted fault
        ``replica_precharge_long`` fails the supply row (CI).
    * - DR25
      - The periphery carries no wire load, although its nets run 42 to 60 um

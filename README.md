@@ -60,7 +60,7 @@ inside the macro.
 ## 2. Results
 
 Every figure below comes from one whole `signoff run signoff/ninrow.toml` in a
-fresh clone of commit f4e0542, run by `.ci/run` on this machine (eight
+fresh clone of commit 2d02f2e, run by `.ci/run` on this machine (eight
 ngspice runs at once, one thread each), unless the row names another run.
 Every bench that reads or writes the array ran at the tap code that the trim
 search kept on the model at the same corner, which was code 1 at every
@@ -69,8 +69,10 @@ the figure comes from the extracted array (the rest of the macro schematic,
 with its estimated wire loads and the replica's wiring from the
 extraction), the schematic, the model or the logic. The limits are the
 specification's, and the rows marked "project" are the project's own. The
-last column is the time of one run in that CI run, beside seven others,
-taken from its run folder's files.
+last column is the time of one run beside seven others, taken from its
+run folder's files, in that CI run for the model's rows and in the
+clean-clone run of commit f4e0542, whose circuits and figures are the same,
+for the others.
 
 | Figure (bench) | Value | Limit | Corners | Source | Time |
 |---|---|---|---|---|---|
@@ -82,7 +84,11 @@ taken from its run folder's files.
 | Bit-line split at tap code 0, project (`read_access`) | 784.3 mV ss, 757.6 mV fs | at least 100 mV | ss and fs cold | extracted | 3.7 and 3.9 min |
 | Read row supply while its word line is open, project (`read_access`) | 93.2% (sf) to 96.5% (fs) | at least 90% | all five | extracted | (same runs) |
 | Read row supply at the word line's rise, project (`read_access`) | 99.9% to 100.9%; 100.5% (ss) and 100.6% (fs) at code 0 | at least 95% | all five, and ss and fs at code 0 | extracted | (same runs) |
-@@MODELROWS@@
+| Model read access at the kept code against the extracted macro's checkerboard reads (`model`) | 0.36% (ff) to 6.02% (fs) | at most 10% | all five | model and extracted | 5.7 to 6.4 min |
+| Model read access on the same-word pattern, project (`model`) | 0.64% (sf) to 5.72% (fs) | at most 10% | all five | model and extracted | (same runs) |
+| Model read access at tap codes 0 and 7, project (`model`) | 0.74% to 5.02% (fs) at code 0, 1.18% to 3.82% (fs) at code 7 | at most 10% | all five | model and extracted | (same runs) |
+| Model read access at 1.8 V, between the characterised supplies, project (`model`) | 0.34% (3.343 against 3.332 ns) | at most 5% | ss, -40 C, 1.8 V | model and extracted | 6.0 min |
+| Model power for alternating reads and writes at 50 MHz, project (`rw_power`) | 1.86% (224.4 against 228.7 uW) | at most 10% | tt | model and extracted | (same run) |
 | Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.0 min |
 | Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.3 min |
 | Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.2 min |
@@ -118,12 +124,15 @@ agreement at 1.8 V). The
 layout fault (one row's pull-up source strap left out) fails LVS in the
 array's configuration.
 
-That clean-clone run of `.ci/run` took 1473 s (24.6 minutes) of wall time on
-eight cores, and its child processes used 146.6 minutes of user CPU time and
-3.2 minutes of system time, 150 CPU-minutes in all. The CPU time thus sits
-below the 180 CPU-minutes that a two-core CI machine can take within its
-120-minute limit, which it would use for about 75 minutes. The same-word reads of `read_access` added about 1.5 minutes to
-each of its seven runs. `make crossings` runs each block's shortest bench at the
+That clean-clone run of `.ci/run` took 2079 s (34.6 minutes) of wall time on
+eight cores, and its child processes used 185.2 minutes of user CPU time and
+3.4 minutes of system time, 189 CPU-minutes in all. That is over the about 180 CPU-minutes
+that a two-core CI machine can take within its 120-minute limit, and over
+the 30 minutes on eight cores that the plan sets, so it stands as an open
+item in `signoff/pending`. The composed model added its two-supply
+characterisation (89 to 129 s a corner), the 1.8 V point and the rerun of
+its planted fault to the run of commit f4e0542 (1473 s and 150
+CPU-minutes). `make crossings` runs each block's shortest bench at the
 crossing corners and writes `doc/crossings.rst`. The datasheet
 (`doc/datasheet.rst`) holds the timing, power, margins, trim codes, model
 agreement and layout, the design review with its tests is in
