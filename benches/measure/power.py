@@ -5,7 +5,8 @@
 """Figures of the rw_power bench: the mean of V x I into the macro at both
 supply pins, with sign, over whole cycles of alternating writes and reads,
 the same at each pin alone, and the mean current and the charge per access
-that the macro returns into VDDL over the same cycles. The first SKIP_CYCLES
+that the macro returns into VDDL over the same cycles, with the smallest and
+largest charge that a single access's cycle returns. The first SKIP_CYCLES
 cycles are left out so that power-up charge is not counted, and every read
 in the window must return its word.
 
@@ -32,6 +33,14 @@ def window(accesses):
     return start, stop
 
 
+def cycles(accesses):
+    """Start and end in seconds of each access's own cycle in the window, from
+    the falling clock edge before its rising edge to the one after it."""
+    return [((pattern.rise_ns(index) - 0.5 * pattern.PERIOD_NS) * 1e-9,
+             (pattern.rise_ns(index + 1) - 0.5 * pattern.PERIOD_NS) * 1e-9)
+            for index in range(SKIP_CYCLES, len(accesses))]
+
+
 def figures(time, waves, vdd, accesses):
     reads = pattern.reads(accesses)
     if bits_correct(time, waves, reads, vdd) != len(reads) * pattern.BITS:
@@ -44,11 +53,14 @@ def figures(time, waves, vdd, accesses):
     vddh_power = mean(time, pin_power(waves, ("vddh",)), start, stop)
     vddl_power = mean(time, pin_power(waves, ("vddl",)), start, stop)
     vddl_current = mean(time, waves["i_vddl"], start, stop)
+    charges = [mean(time, waves["i_vddl"], begin, end) * (end - begin) * 1e15 for begin, end in cycles(accesses)]
     return {"power_uw": (vddh_power + vddl_power) * 1e6,
             "vddh_power_uw": vddh_power * 1e6,
             "vddl_power_uw": vddl_power * 1e6,
             "vddl_current_ua": vddl_current * 1e6,
-            "vddl_charge_fc": vddl_current * pattern.PERIOD_NS * 1e-9 * 1e15}
+            "vddl_charge_fc": vddl_current * pattern.PERIOD_NS * 1e-9 * 1e15,
+            "vddl_charge_min_fc": min(charges),
+            "vddl_charge_max_fc": max(charges)}
 
 
 def measure(folder):
