@@ -7,6 +7,12 @@ Ninrow supply energy by block and net for alternating writes and reads
 .include ../spice/ninrow.sp
 .include stim/rw_power.inc
 
+* Every cell starts holding a word, the inverse of the one that the stimulus
+* writes into its row. Cells left on their balanced points draw from VDDL
+* until they resolve, and that draw would be netted against the charge that
+* the accessed rows return.
+.include stim/rw_power_preload.inc
+
 * The macro instance, its metered copy of the top, the supply source of each
 * block and the saves of the meters are added by benches/measure/energy.py,
 * which writes them from spice/ninrow.sp at every run.

@@ -147,3 +147,18 @@ def test_settled_idle_preload():
     assert "\n.ic v(xdut.xcolumn0.q)=0 v(xdut.xcolumn0.xsa.qb)={vdd}\n" in text
     assert "\n.ic v(xdut.xcolumn15.q)={vdd} v(xdut.xcolumn15.xsa.qb)=0\n" in text
     assert pattern.SETTLED_WORD == pattern.idle_leakage()[-1].word
+
+
+def test_rw_power_writes_flip_every_preloaded_bit():
+    cells = {row: pattern.rw_power_held(row) for row in range(16)}
+    for access in pattern.rw_power():
+        if access.write:
+            assert cells[access.row] ^ access.word == 0xFFFF
+            cells[access.row] = access.word
+        else:
+            assert cells[access.row] == access.word
+    assert pattern.rw_power_held(1) == 0xAAAA and pattern.rw_power_held(0) == 0x5555
+    text = pattern.generated()["rw_power_preload.inc"]
+    assert text.count("xcell_r") == 256 and "_qb)=" not in text
+    assert "\n.ic v(xdut.xarray.xcell_r0_c0_q)={vddl}\n" in text
+    assert "\n.ic v(xdut.xarray.xcell_r0_c1_q)=0\n" in text
