@@ -90,8 +90,9 @@ vss            ground
 ``ce`` must be high for at least 3 ns before the first rising edge after
 idle, so that the bit lines are restored. ``rrdv_en`` may change only while
 ``ce`` is low. VDDL must sink the charge that each access returns from a row
-supply, about 112 fC an access at tt (``rw_power``, CI). With ``rrdv_en`` low no part of the macro
-draws on VDDL, so the macro also works with the VDDL pin open.
+supply, about 136 fC an access at tt (``rw_power``, working tree). With
+``rrdv_en`` low no part of the macro draws on VDDL, so the macro also works
+with the VDDL pin open.
 
 The trim search ``ninrow_trim`` has the ports below. It launches every macro
 input on the falling edge of ``clk``, half a cycle before the macro samples
@@ -240,13 +241,15 @@ buffer 1100 ps), and the control's misses of them at ss are the open item
 5.1 Active power
 ----------------
 
-Alternating writes and reads at 50 MHz at tt draw 228.7 uW at the
-trimmed code (``rw_power``, extracted, CI), against the specification's
-200 uW. This row is missed after six recorded attempts (Ninrow design
-failure notes, section 17). The figure is the sum of the power at both
-pins: 232.6 uW is drawn from VDDH, and 3.94 uW is returned into VDDL,
-which takes back 112 fC an access (5.59 uA on average) from the
-accessed row's supply and the replica's.
+Alternating writes and reads at 50 MHz at tt draw 231.4 uW at the
+trimmed code (``rw_power``, extracted, working tree), against the
+specification's 200 uW. This row is missed after six recorded attempts
+(Ninrow design failure notes, section 17). The bench starts with every row
+holding the inverse of the word that it writes there, so each write flips
+a whole word. The figure is the sum of the power at both pins: 236.2 uW is
+drawn from VDDH, and 4.78 uW is returned into VDDL, which takes back
+136 fC an access (6.79 uA on average) from the accessed row's supply and
+the replica's. A single access returns 133 to 137 fC.
 
 VDDL must sink that charge. A 0.70 V rail that can only source lets it
 build up. In the design review's run (DR27), with 10 pF on the pin and no
@@ -259,18 +262,19 @@ clamp while ``ce`` is high.
 The energy bench feeds each block's VDDH through its own source and meters
 every net between blocks. The table below gives the energy of one write
 and read pair by block at tt (``energy``, ``make energy``, working tree at
-the code that the search keeps, extracted), with the plan's budget.
+the code that the search keeps, extracted, from the same start as
+``rw_power``), with the plan's budget.
 
 ===================  ===========  ===========
 Block                Energy (pJ)  Budget (pJ)
 ===================  ===========  ===========
-16 columns           3.908        3.4
+16 columns           3.949        3.4
 control              2.923        1.9
 replica              1.011        0.6
-row decoder          0.952        0.6
-row supplies         0.511        0.5
-returned into VDDL   -0.158       -0.2
-total (228.7 uW)     9.147        6.8
+row decoder          0.953        0.6
+row supplies         0.612        0.5
+returned into VDDL   -0.191       -0.2
+total (231.4 uW)     9.257        6.8
 ===================  ===========  ===========
 
 The blocks add up to the pins within 1e-11 pJ. The largest nets are given
@@ -279,15 +283,15 @@ below, as the energy drawn from VDDH to charge each one.
 =======================  ===========
 Net                      Energy (pJ)
 =======================  ===========
-``bl0`` to ``bl15``      0.872
-``blb0`` to ``blb15``    0.866
-``wl0`` to ``wl15``      0.562
-``se``                   0.508
-``pre``                  0.334
+``blb0`` to ``blb15``    0.892
+``bl0`` to ``bl15``      0.892
+``wl0`` to ``wl15``      0.572
+``se``                   0.511
+``pre``                  0.335
 ``wle``                  0.290
 ``en``                   0.161
 ``wen``                  0.130
-``vsel_n0`` to ``15``    0.119
+``vsel_n0`` to ``15``    0.120
 ``d0`` to ``d15``        0.099
 ``vok``                  0.062
 ``wloff``                0.056
@@ -475,23 +479,23 @@ furthest, with the composed access early by 3.8% at ss and 6.0% at fs
 stage between its two characterised supplies, it agrees within 0.4%.
 
 For the ``rw_power`` accesses at tt the model gives 224.4 uW against
-228.7 uW on the extracted macro, 1.86% apart (``rw_power``, CI of
-2d02f2e; the limit is 10%). The table below splits the model's energy of a
+231.4 uW on the extracted macro, 3.01% apart (``rw_power``, working tree;
+the limit is 10%). The table below splits the model's energy of a
 write and read pair with every data bit changing by block, beside the
 energy bench's figures for the same pair (``energy``, working tree).
 
 =====================  ===========  ===========
 Block                  Model (pJ)   Bench (pJ)
 =====================  ===========  ===========
-16 columns             3.616        3.908
+16 columns             3.616        3.949
 control                3.397        2.923
 replica                0.929        1.011
-row decoder            0.849        0.952
-row supplies and VDDL  0.187        0.353
-total                  8.978        9.147
+row decoder            0.849        0.953
+row supplies and VDDL  0.187        0.421
+total                  8.978        9.257
 =====================  ===========  ===========
 
-The model's total is within 2% of the bench's, and its split differs by
+The model's total is within 3.1% of the bench's, and its split differs by
 block. Each block run loads its outputs with the full input charge of its
 receivers, so the control carries charge that the macro's receivers partly
 draw from their own supplies, which is the likely reason for the control's

@@ -236,8 +236,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - VDDL sinks twice the charge stated.
      - low
      - The pin table states at least 100 fC an access.
-     - ``rw_power`` prints ``vddl_current_ua``: 5.59 uA returned into VDDL at
-       tt, 112 fC an access (extracted, CI). DR27 followed.
+     - ``rw_power`` prints ``vddl_current_ua``: 6.79 uA returned into VDDL at
+       tt, 136 fC an access (extracted, working tree). DR27 followed.
    * - DR24
      - The model's access is a sum of stage delays taken from one
        transistor run of the whole periphery, so it compares two runs of the
@@ -255,7 +255,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
        (``model_reads``), and ``model_power_agreement`` against
        ``rw_power`` at tt: at most 6.02% (fs) at the kept
        code, 5.72% on the same word, 5.02% and 3.82% at codes 0 and 7,
-       0.34% at 1.8 V and 1.86% in power. The planted fault
+       0.34% at 1.8 V and 3.01% in power (working tree). The planted fault
        ``replica_precharge_long`` fails the supply row (CI).
    * - DR25
      - The periphery carries no wire load, although its nets run 42 to 60 um
@@ -333,6 +333,13 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - high to medium
      - Fixed in the generator's plan. The generator belongs to later work.
      - Not built. The generator and its rows stand in ``signoff/pending``.
+   * - DR38
+     - ``rw_power`` began with unwritten cells balanced, netting their VDDL
+       draw against the returned charge.
+     - low
+     - Every cell is preloaded.
+     - ``rw_power`` prints the smallest and largest charge of one access: 133
+       and 137 fC (extracted, working tree).
    * - R1
      - With VDDL absent and ``rrdv_en`` low, a trim search that waits for
        ``vddl_ok`` never starts, so every host request hangs.

@@ -88,14 +88,14 @@ for the others.
 | Model read access on the same-word pattern, project (`model`) | 0.64% (sf) to 5.72% (fs) | at most 10% | all five | model and extracted | (same runs) |
 | Model read access at tap codes 0 and 7, project (`model`) | 0.74% to 5.02% (fs) at code 0, 1.18% to 3.82% (fs) at code 7 | at most 10% | all five | model and extracted | (same runs) |
 | Model read access at 1.8 V, between the characterised supplies, project (`model`) | 0.34% (3.343 against 3.332 ns) | at most 5% | ss, -40 C, 1.8 V | model and extracted | 6.0 min |
-| Model power for alternating reads and writes at 50 MHz, project (`rw_power`) | 1.86% (224.4 against 228.7 uW) | at most 10% | tt | model and extracted | (same run) |
+| Model power for alternating reads and writes at 50 MHz, project (`rw_power`, working tree of 64e4dd5) | 3.01% (224.4 against 231.4 uW) | at most 10% | tt | model and extracted | (same run) |
 | Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.0 min |
 | Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.3 min |
 | Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.2 min |
 | Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV | at least 50 mV, stretch 80 | tt, -40 and 125 C | schematic | about 0.5 s a sample |
 | Read noise margin, 50-sample minimum (`read_snm`) | 276.3 mV | at least 100 mV | tt, -40 and 125 C | schematic | about 1 s a sample |
-| Power, alternating reads and writes at 50 MHz (`rw_power`) | 228.7 uW (232.6 uW at VDDH, 3.94 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 7.2 min |
-| Charge returned into VDDL an access (`rw_power`) | 112 fC (5.59 uA) | none | tt | extracted | (same run) |
+| Power, alternating reads and writes at 50 MHz, every cell preloaded (`rw_power`, working tree of 64e4dd5) | 231.4 uW (236.2 uW at VDDH, 4.78 uW returned into VDDL), missed after six attempts | at most 200 uW | tt | extracted | 8.3 min alone |
+| Charge returned into VDDL an access (`rw_power`, working tree of 64e4dd5) | 136 fC on average (6.79 uA), 133 to 137 fC a single access | none | tt | extracted | (same run) |
 | Trim search bench around the model, failures and cases (`logic`) | 0 failures in 17 cases | 0 failures, at least 8 cases | none | logic | under 10 s |
 | Output bits unknown after either reset in Icarus (`logic`) | 0 | 0 | none | logic | (same run) |
 | Routed trim search: period, derate, route violations (`flow`) | 20 ns, 5%, 0 | at most 20 ns, at least 5%, 0 | none | sky130hd flow | 2.4 min |
