@@ -88,7 +88,8 @@ vss            ground
 =============  ======  ========================================================
 
 ``ce`` must be high for at least 3 ns before the first rising edge after
-idle, so that the bit lines are restored. ``rrdv_en`` may change only while
+idle, so that the bit lines are restored. The idle power of section 5.2 is
+taken with ``ce`` low and ``clk`` stopped. ``rrdv_en`` may change only while
 ``ce`` is low. VDDL must sink the charge that each access returns from a row
 supply, about 136 fC an access at tt (``rw_power``, working tree). With
 ``rrdv_en`` low no part of the macro draws on VDDL, so the macro also works
@@ -300,8 +301,11 @@ Net                      Energy (pJ)
 5.2 Idle power
 --------------
 
-Idle power is the sum of V x I at both supply pins with ``ce`` low, with
-idle rows at VDDL (``rrdv_en`` high) or every row held at VDDH. The
+Idle power is the sum of V x I at both supply pins with ``ce`` low and
+``clk`` stopped, with idle rows at VDDL (``rrdv_en`` high) or every row held
+at VDDH. With ``clk`` running, the clock buffer and input latches switch
+while ``ce`` is low and draw far more than the leakage, and the
+leakage-power ratio falls below the specification's 3. The
 ``idle_settled`` bench takes it on the extracted macro from a settled
 start: every cell and output latch is set by ``.ic`` through the operating
 point, which places the floating bit lines at their leakage balance, and
@@ -676,7 +680,8 @@ It differs in three points.
 * VDDL is a fixed 0.70 V rather than about 0.2 VDDH, because the DIBL of this
   process is weak and the retention of the cell under mismatch sets the
   floor. Even so, the ratio of idle power with every row at VDDH to that
-  with idle rows at VDDL is 5.83 at ff, 125 C and 1.8 V (CI).
+  with idle rows at VDDL is 5.83 at ff, 125 C and 1.8 V with ``clk``
+  stopped (CI).
 
 The cell uses nfet_01v8_lvt pull-downs and pass gates as the low-threshold
 cell that RRDV assumes, and a higher beta ratio than a plain 6T cell, because

@@ -89,7 +89,7 @@ for the others.
 | Model read access at tap codes 0 and 7, project (`model`) | 0.74% to 5.02% (fs) at code 0, 1.18% to 3.82% (fs) at code 7 | at most 10% | all five | model and extracted | (same runs) |
 | Model read access at 1.8 V, between the characterised supplies, project (`model`) | 0.34% (3.343 against 3.332 ns) | at most 5% | ss, -40 C, 1.8 V | model and extracted | 6.0 min |
 | Model power for alternating reads and writes at 50 MHz, project (`rw_power`, working tree of 64e4dd5) | 3.01% (224.4 against 231.4 uW) | at most 10% | tt | model and extracted | (same run) |
-| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V | extracted | 3.0 min |
+| Idle leakage-power ratio, rows at VDDH over VDDL (`idle_leakage`) | 5.83 (7.59 uW against 1.30 uW) | at least 3, stretch 5 | ff, 125 C, 1.8 V, `ce` low, `clk` stopped | extracted | 3.0 min |
 | Model idle power against the extracted macro from a settled start, project (`idle_settled`) | 0.87% with rows at VDDL, 0.15% at VDDH (1.439 and 8.386 nW) | at most 10% each | tt, 25 C | model and extracted | 1.3 min |
 | Idle leakage-power ratio of the array alone (`array_leakage`, own configuration) | 6.55 | at least 3 | ff, 125 C, 1.8 V | extracted | 1.2 min |
 | Hold static noise margin at VDDL, 50-sample minimum (`hold_snm`) | 239.7 mV | at least 50 mV, stretch 80 | tt, -40 and 125 C | schematic | about 0.5 s a sample |
