@@ -26,19 +26,19 @@ SKIP_CYCLES = 2
 VECTORS = ["vddh", "i_vddh", "vddl", "i_vddl"] + [f"dout{bit}" for bit in range(pattern.BITS)]
 
 
-def window(accesses):
-    """Start and end in seconds of the whole cycles that the figures average."""
-    start = (pattern.rise_ns(SKIP_CYCLES) - 0.5 * pattern.PERIOD_NS) * 1e-9
-    stop = (pattern.rise_ns(len(accesses)) - 0.5 * pattern.PERIOD_NS) * 1e-9
-    return start, stop
-
-
 def cycles(accesses):
-    """Start and end in seconds of each access's own cycle in the window, from
-    the falling clock edge before its rising edge to the one after it."""
+    """Start and end in seconds of each access's own cycle after the first
+    SKIP_CYCLES, from the falling clock edge before its rising edge to the
+    one after it."""
     return [((pattern.rise_ns(index) - 0.5 * pattern.PERIOD_NS) * 1e-9,
              (pattern.rise_ns(index + 1) - 0.5 * pattern.PERIOD_NS) * 1e-9)
             for index in range(SKIP_CYCLES, len(accesses))]
+
+
+def window(accesses):
+    """Start and end in seconds of the whole cycles that the figures average."""
+    counted = cycles(accesses)
+    return counted[0][0], counted[-1][1]
 
 
 def figures(time, waves, vdd, accesses):
