@@ -9,7 +9,7 @@ CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gds macro model logic flow energy test unit signoff pending blocks crossings plots idle-table clean
+.PHONY: all build gds kit-drc macro model logic flow energy test unit signoff pending blocks crossings plots idle-table clean
 
 all: build gds
 
@@ -31,6 +31,12 @@ build: gds
 # --------------------------------------------------------------------------
 gds:
 	$(KLAYOUT_PYTHON) layout/ninrow_array.py build/layout/ninrow_array.gds
+
+# The kit's sky130A.lydrc with its front-end rules on, which holds lvtn.4b
+# (lvtn encloses every gate by 0.18 um); the sign-off's drc runs the kit's
+# sky130A_mr.drc and Magic's rules, which have no such rule.
+kit-drc: gds
+	$(PYTHON) layout/kit_drc.py build/layout/ninrow_array.gds build/kit_drc
 
 # --------------------------------------------------------------------------
 # Main job: the macro writes and reads the checkerboard at typical
@@ -157,7 +163,7 @@ plots: gds
 # --------------------------------------------------------------------------
 # Tests
 # --------------------------------------------------------------------------
-test: build unit signoff pending
+test: build unit kit-drc signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -711,3 +711,18 @@ access leaves for the next. With the replica bit line's precharge pfet at
 0.28%, 2.96% and 6.67%, the macro being the faster, most likely because
 its replica bit line no longer returns fully between accesses while each
 replica run starts settled (the line itself was not probed). The 4.5 um pfet is planted (``replica_precharge_long``).
+
+40. Low-threshold implant short of the gates
+============================================
+
+The bitcell's lvtn strip stood 0.15 um past its n band on either side,
+against the 0.18 um by which the kit's rule lvtn.4b asks it to enclose every
+gate: 1536 violations, six gates in each of the 256 cells. The sign-off's
+drc runs the kit's ``sky130A_mr.drc`` and Magic's rules, neither of which
+holds lvtn.4b, so the array ended in SIGNOFF PASS; the kit's
+``sky130A.lydrc`` reports the rule among its front-end rules, which it ships
+switched off. The strip now reaches 0.18 um past the n band, from
+n0 - 0.18 to n0 + 1.02 um, which no other rule or device touches (the
+extraction, and so the replica's wiring, is unchanged). ``make kit-drc`` runs
+that deck with its front-end rules on in ``make test``, and a test plants
+the 0.15 um strip on a copy and expects the 1536 violations.

@@ -122,7 +122,9 @@ def draw_bitcell(cell):
     rect(cell, NWELL, 0, n0 + 1.47, PITCH_X, n0 + p0 + 1.16)
     rect(cell, PSDM, 0, n0 - 0.685, PITCH_X, n0 - 0.135)
     rect(cell, NSDM, 0, n0 - 0.135, PITCH_X, n0 + 0.965)
-    rect(cell, LVTN, 0, n0 - 0.15, PITCH_X, n0 + 0.99)
+    # lvtn encloses every n gate by 0.18 um (lvtn.4b), from the pull-downs'
+    # diffusion at n0 to the top of the n band at n0 + 0.84
+    rect(cell, LVTN, 0, n0 - 0.18, PITCH_X, n0 + 1.02)
     rect(cell, PSDM, 0, n0 + p0 - 0.125, PITCH_X, n0 + p0 + 0.555)
     rect(cell, NSDM, 0, n0 + p0 + 0.555, PITCH_X, n0 + p0 + 1.105)
 

@@ -13,7 +13,8 @@ held at VDDH.
 Every circuit is a hand-written SPICE subcircuit on the SKY130 PDK, and every
 bench is a plain ngspice deck. The 16 x 16 array with its 16 row switches is
 drawn by one klayout.db script, signed off for DRC and LVS in its own
-configuration, and extracted, and every macro bench simulates the extracted
+configuration, checked against the kit's full KLayout deck with its
+front-end rules on, and extracted, and every macro bench simulates the extracted
 array with the rest of the macro as schematic. The trim search `ninrow_trim`
 is synthesisable SystemVerilog, placed and routed by the stock OpenROAD flow
 on sky130hd. The timed real-number model `ninrow_model` adds up stages taken
@@ -112,7 +113,11 @@ for the others.
 
 The drawn array's own configuration, `signoff run signoff/ninrow_array.toml`,
 passes DRC in KLayout and Magic and LVS, meets its row and catches its
-planted layout fault, and ends in SIGNOFF PASS. The macro's configuration
+planted layout fault, and ends in SIGNOFF PASS. Its drc runs the kit's
+`sky130A_mr.drc`, which has no rule lvtn.4b (lvtn encloses every gate by
+0.18 um); `make kit-drc` runs the kit's `sky130A.lydrc` with its front-end
+rules on, which has it, and finds no violation on the array (working tree),
+and its test catches the planted lvtn strip 0.15 um past the gates. The macro's configuration
 ends in SIGNOFF OPEN: the access-power row is missed after its recorded
 attempts and stands in `signoff/pending`.
 All five planted faults of the macro's configuration are caught: the cell
@@ -153,7 +158,8 @@ make macro     # the macro writes and reads the checkerboard at typical, and pri
 read-access benches at typical on its extraction, in parallel, each at the
 trimmed tap code. `.ci/run` calls `make test`, which regenerates the
 generated files and checks that they match the committed ones, runs the
-measurement tests with pytest, runs `signoff run` on every configuration in
+measurement tests with pytest, runs the kit's full KLayout deck on the array
+(`make kit-drc`), runs `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
 
 Other targets: `make model` runs the model bench at one corner
@@ -180,7 +186,9 @@ are open it ends in SIGNOFF OPEN, which lists every failure that stands in
 It also needs ngspice 45, Icarus Verilog 13 (`iverilog`, `vvp`) for the
 model and the trim search, Yosys and OpenROAD with the OpenROAD flow scripts
 under `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, the KLayout
-Python module (`$PYTHON_EXE`) that draws the array, the SKY130 PDK under
+Python module (`$PYTHON_EXE`) that draws the array, the `klayout` command
+that runs the kit's full deck on it, `patch` for its planted case, the
+SKY130 PDK under
 `$PDK_ROOT` (default `/opt/pdk`), and Python 3 with NumPy and pytest, which
 `.ci/run` installs.
 
@@ -198,7 +206,7 @@ The folders follow the blocks.
 | `model/` | `ninrow_model.sv`, its characterisation decks and `characterise.py` |
 | `rtl/` | `ninrow_trim.sv` |
 | `flow/` | OpenROAD flow settings, constraints and timing of the trim search (`run.sh`) |
-| `layout/` | `ninrow_array.py`, which draws the array and its switches (`make gds`), and `plot_layout.py` |
+| `layout/` | `ninrow_array.py`, which draws the array and its switches (`make gds`), `kit_drc.py`, which runs the kit's `sky130A.lydrc` with its front-end rules on (`make kit-drc`), and `plot_layout.py` |
 | `signoff/` | `ninrow.toml` and `ninrow_array.toml`, the locked limits copies, and `pending` |
 | `tests/` | tests of the measurements and the flow figures, `cases/` with their own inputs, and `faults/` with the planted faults |
 | `doc/` | datasheet, design review table, design failure notes, and `plots/` |
