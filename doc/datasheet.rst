@@ -636,7 +636,8 @@ The array and its 16 header and footer pairs are drawn by
 ``layout/ninrow_array.py`` and pass DRC (KLayout and Magic) and LVS in
 ``signoff/ninrow_array.toml``, and the kit's ``sky130A.lydrc`` with its
 front-end rules on (``make kit-drc``, which holds lvtn.4b, the 0.18 um
-enclosure of every gate by lvtn) with no violation. Each row has its own n-well strip tied to its
+enclosure of every gate by lvtn) with no violation on the drawn layout
+(working tree and CI). Each row has its own n-well strip tied to its
 ``vcell`` line, and the wells of two rows stand 1.27 um apart. The figures
 below are from that configuration's extraction (capacitance only).
 

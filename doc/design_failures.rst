@@ -717,7 +717,8 @@ replica run starts settled (the line itself was not probed). The 4.5 um pfet is 
 
 The bitcell's lvtn strip stood 0.15 um past its n band on either side,
 against the 0.18 um by which the kit's rule lvtn.4b asks it to enclose every
-gate: 1536 violations, six gates in each of the 256 cells. The sign-off's
+gate: 1536 violations, six gates in each of the 256 cells (``sky130A.lydrc``
+with its front-end rules on, drawn layout, working tree). The sign-off's
 drc runs the kit's ``sky130A_mr.drc`` and Magic's rules, neither of which
 holds lvtn.4b, so the array ended in SIGNOFF PASS; the kit's
 ``sky130A.lydrc`` reports the rule among its front-end rules, which it ships

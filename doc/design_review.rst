@@ -366,7 +366,7 @@ severity, the fix or the reason for none, and the test or run that covers it.
        match, and the planted fault (one row's pull-up source strap left
        out) fails LVS. Its drc has no rule lvtn.4b; ``make kit-drc`` runs
        the kit's ``sky130A.lydrc`` with its front-end rules on: no
-       violation (working tree), and the lvtn strip planted 0.15 um past the
+       violation on the drawn layout (working tree and CI), and the lvtn strip planted 0.15 um past the
        gates gives 1536 lvtn.4b violations (``tests/test_kit_drc.py``).
    * - R3
      - A hold margin taken with bit lines at the precharge level reads high,

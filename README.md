@@ -116,9 +116,9 @@ passes DRC in KLayout and Magic and LVS, meets its row and catches its
 planted layout fault, and ends in SIGNOFF PASS. Its drc runs the kit's
 `sky130A_mr.drc`, which has no rule lvtn.4b (lvtn encloses every gate by
 0.18 um); `make kit-drc` runs the kit's `sky130A.lydrc` with its front-end
-rules on, which has it, and finds no violation on the array (working tree),
-and its test catches the planted lvtn strip 0.15 um past the gates. The macro's configuration
-ends in SIGNOFF OPEN: the access-power row is missed after its recorded
+rules on, which has it, and finds no violation on the drawn array (working
+tree and CI), and its test catches the planted lvtn strip 0.15 um past the
+gates. The macro's configuration ends in SIGNOFF OPEN: the access-power row is missed after its recorded
 attempts and stands in `signoff/pending`.
 All five planted faults of the macro's configuration are caught: the cell
 sizes swapped (read noise margin), two predecoder lines swapped (decoder),
